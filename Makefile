@@ -1,0 +1,65 @@
+# =============================================================================
+# Makefile   build, benches and tests of Lemqa
+# =============================================================================
+
+TCLSH    ?= tclsh
+IVERILOG ?= iverilog
+SIGNOFF  ?= signoff
+CONFIG   := signoff/lemqa.toml
+CORNER   ?= tt
+
+SPICE    := $(wildcard spice/*.sp)
+
+# slot changes sit in the middle of the quench phase
+QUENCH_CHANGE_1G := 0.75e-9
+QUENCH_CHANGE_2G := 0.375e-9
+
+BUILT := build/rtl/lemqa_cal.vvp \
+         build/stimulus/main_rf.inc \
+         build/stimulus/fast_rf.inc \
+         build/probes/vce_save.inc
+
+.PHONY: all test check-measure signoff bench plots clean
+
+all: $(BUILT)
+
+# -----------------------------------------------------------------------------
+# Generated from source
+# -----------------------------------------------------------------------------
+
+build/rtl/lemqa_cal.vvp: rtl/lemqa_cal.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $<
+
+build/stimulus/main_rf.inc: bench/tools/stimulus.tcl bench/schedule.tcl
+	@mkdir -p $(dir $@)
+	$(TCLSH) bench/tools/stimulus.tcl main 1e-9 $(QUENCH_CHANGE_1G) 60e9 $@
+
+build/stimulus/fast_rf.inc: bench/tools/stimulus.tcl bench/schedule.tcl
+	@mkdir -p $(dir $@)
+	$(TCLSH) bench/tools/stimulus.tcl fast 0.5e-9 $(QUENCH_CHANGE_2G) 60e9 $@
+
+build/probes/vce_save.inc: bench/tools/vce_probes.tcl $(SPICE)
+	$(TCLSH) bench/tools/vce_probes.tcl lemqa xdut build/probes $(SPICE)
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+check-measure:
+	$(TCLSH) tests/run_tests.tcl
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+test: all
+	$(TCLSH) tests/run_all.tcl $(CONFIG)
+
+bench: all
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+plots: all
+	$(TCLSH) doc/plots/make_plots.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+Lemqa fast: calibration and gain with a 2 GHz quench clock
+* ============================================================================
+* fast.sp   calibration and steady-state gain at a 2 GHz quench
+* ============================================================================
+
+.param fq = 2g
+.param qck_phase = 0
+
+.include spice/lemqa_core.sp
+.include spice/lemqa.sp
+.include bench/harness.inc
+.include build/stimulus/fast_rf.inc
+.include build/probes/vce_save.inc
+
+* ----------------------------------------------------------------------------
+* Calibration logic through d_cosim, clocked by QCK at 2 GHz
+* ----------------------------------------------------------------------------
+vrst    rst_n  0  pwl(0 0 10n 0 10.03n {vdd_logic})
+alogic_in  [qck rst_n dec] [d_qck d_rst_n d_dec] logic_in
+.model logic_in adc_bridge(in_low={0.45 * vdd_logic} in_high={0.55 * vdd_logic}
++ rise_delay=1p fall_delay=1p)
+alogic  [d_qck d_rst_n d_dec] [d_code4 d_code3 d_code2 d_code1 d_code0 d_done] lemqa_cal
+.model lemqa_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lemqa_cal.vvp"]
++ delay=10p
+alogic_out [d_code4 d_code3 d_code2 d_code1 d_code0 d_done]
++ [code4 code3 code2 code1 code0 done] logic_out
+.model logic_out dac_bridge(out_low=0 out_high={vdd_logic} t_rise=30p t_fall=30p)
+cdone   done  0  5f
+
+.save v(outp) v(outn) v(xdut.swg) v(done)
+
+.control
+tran 0.5p {tstop_fast} 0 0.5p uic
+meas tran t_done when v(done)=0.6 rise=1
+let settle_ns = (t_done - 10n) * 1e9
+echo "settle_ns = $&settle_ns"
+let vd = v(outp) - v(outn)
+let swg = v(xdut.swg)
+set wr_singlescale
+set wr_vecnames
+wrdata fast.dat vd swg
+.endc
+
+.include build/probes/vce_measure.inc
+.end

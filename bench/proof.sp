@@ -1,0 +1,51 @@
+Lemqa proof: growth, quench and decay of a -50 dBm seed at code 16
+* ============================================================================
+* proof.sp   regeneration of a -50 dBm seed, 12 quench periods
+* ============================================================================
+
+.param fq = 1g
+.param qck_phase = 0
+
+.include spice/lemqa_core.sp
+.include spice/lemqa.sp
+.include bench/harness.inc
+.include build/probes/vce_save.inc
+
+* ----------------------------------------------------------------------------
+* Code 16 held, -50 dBm at 60 GHz
+* ----------------------------------------------------------------------------
+vcode4  code4_src  0  pwl(0 0 2n {vdd_logic})
+vcode3  code3_src  0  0
+vcode2  code2_src  0  0
+vcode1  code1_src  0  0
+vcode0  code0_src  0  0
+rcode4  code4_src  code4  100
+rcode3  code3_src  code3  100
+rcode2  code2_src  code2  100
+rcode1  code1_src  code1  100
+rcode0  code0_src  code0  100
+
+* 2 mV open circuit is 1.000 mV available from 50 ohm, -50 dBm
+vrf     rf_open  0  sin(0 2m 60g)
+
+.save v(outp) v(outn) v(xdut.swg)
+.save v(xdut.xcore.xpair.ep1) v(xdut.xcore.xpair.ep2) v(xdut.xcore.xpair.ep3) v(xdut.xcore.xpair.ep4)
+.save v(xdut.xcore.xpair.en1) v(xdut.xcore.xpair.en2) v(xdut.xcore.xpair.en3) v(xdut.xcore.xpair.en4)
+.save v(xdut.xcore.tail)
+
+.control
+tran 0.5p 12n 0 0.5p uic
+
+* tail current, as the summed drop of the eight equal degeneration resistors
+let itail = v(xdut.xcore.xpair.ep1) + v(xdut.xcore.xpair.ep2) + v(xdut.xcore.xpair.ep3)
++ + v(xdut.xcore.xpair.ep4) + v(xdut.xcore.xpair.en1) + v(xdut.xcore.xpair.en2)
++ + v(xdut.xcore.xpair.en3) + v(xdut.xcore.xpair.en4) - 8 * v(xdut.xcore.tail)
+let vd = v(outp) - v(outn)
+let swg = v(xdut.swg)
+set wr_singlescale
+set wr_vecnames
+wrdata proof.dat vd swg itail
+.endc
+
+.include build/probes/vce_measure.inc
+.end

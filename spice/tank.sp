@@ -1,0 +1,13 @@
+* =============================================================================
+* tank.sp  --  centre-tapped lumped tank inductor, Q = 15 at 60 GHz
+* =============================================================================
+
+* The kit has no inductor model, so each half is an ideal L with its
+* series loss R = 2*pi*60G*L/15.
+
+.subckt tank TP TN VCC
+LP TP  MP  18p
+RP MP  VCC 0.4524
+LN TN  MN  18p
+RN MN  VCC 0.4524
+.ends tank
