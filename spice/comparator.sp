@@ -1,77 +1,124 @@
 * ============================================================================
-* comparator.sp   double-tail latch comparator with SR hold
+* comparator.sp   level-shifted StrongARM latch with SR hold
 * ============================================================================
-.subckt comparator INP INN STRB DEC VDD VSS
+
+.subckt comparator INP INN STRB STRBB DEC VDD VSS
 
 * ----------------------------------------------------------------------------
-* Strobe receiver
+* Level shift
 * ----------------------------------------------------------------------------
-* STRB swings on VCC, so only a thick-oxide gate sees it. The pull-up is always
-* on and loses to the thick nMOS while STRB is high, so strbb starts to rise as
-* soon as STRB falls through the hv threshold.
-XNS1   strbb  STRB   VSS    VSS sg13_hv_nmos w=3u     l=0.45u  ng=1  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
-XPS1   strbb  VSS    VDD    VDD sg13_lv_pmos w=0.8u   l=0.13u  ng=1  as=0.27p  ad=0.27p  ps=2.28u  pd=2.28u
-
-* clock buffers
-XNC1   clk    strbb  VSS    VSS sg13_lv_nmos w=2u     l=0.13u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XPC1   clk    strbb  VDD    VDD sg13_lv_pmos w=2u     l=0.13u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XNC2   clkb   clk    VSS    VSS sg13_lv_nmos w=1u     l=0.13u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XPC2   clkb   clk    VDD    VDD sg13_lv_pmos w=2u     l=0.13u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-
-* ----------------------------------------------------------------------------
-* First stage, integrates while clk is low
-* ----------------------------------------------------------------------------
-XMT1   tail1  clk    VDD    VDD sg13_lv_pmos w=8u     l=0.13u  ng=4  as=1.7p   ad=1.36p  ps=11.4u  pd=9.4u
-XMIP   dp     INP    tail1  VDD sg13_lv_pmos w=12u    l=0.3u   ng=6  as=2.38p  ad=2.04p  ps=16.8u  pd=14.0u ; 3.6 um2 each, 1.6 mV sigma for the pair
-XMIN   dn     INN    tail1  VDD sg13_lv_pmos w=12u    l=0.3u   ng=6  as=2.38p  ad=2.04p  ps=16.8u  pd=14.0u
-XMRP   dp     clk    VSS    VSS sg13_lv_nmos w=1u     l=0.13u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMRN   dn     clk    VSS    VSS sg13_lv_nmos w=1u     l=0.13u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* pMOS followers lift the 0.35 to 0.48 V detector level by about 0.5 V, so an
+* nMOS latch with its full gate drive can resolve within the quench half
+* period. 16 x 0.5 um each gives 0.8 mV sigma for the pair.
+XMBIAS  pbias pbias VDD   VDD   sg13_lv_pmos  w=4u   l=0.5u  ng=1
++       as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XRBIAS  pbias VSS   VSS   rppd          w=0.5u l=20u
+XMSRCP  shp   pbias VDD   VDD   sg13_lv_pmos  w=4u   l=0.5u  ng=1
++       as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMSRCN  shn   pbias VDD   VDD   sg13_lv_pmos  w=4u   l=0.5u  ng=1
++       as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMFOLP  VSS   INP   shp   shp   sg13_lv_pmos  w=16u  l=0.5u  ng=4
++       as=2.72p  ad=2.72p  ps=21.4u  pd=21.4u
+XMFOLN  VSS   INN   shn   shn   sg13_lv_pmos  w=16u  l=0.5u  ng=4
++       as=2.72p  ad=2.72p  ps=21.4u  pd=21.4u
 
 * ----------------------------------------------------------------------------
-* Second stage, latches once dp and dn pass the nMOS threshold
+* Strobe
 * ----------------------------------------------------------------------------
-* The side whose first-stage node rises more slowly discharges its output more
-* slowly, so outp stays high when INP is above INN. Stage 1 holds dp and dn at
-* ground through reset, so this stage needs no clocked tail of its own.
-XMIP2  xp     dp     VSS    VSS sg13_lv_nmos w=3u     l=0.13u  ng=1  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
-XMIN2  xn     dn     VSS    VSS sg13_lv_nmos w=3u     l=0.13u  ng=1  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
-XMLNP  outp   outn   xp     VSS sg13_lv_nmos w=3u     l=0.13u  ng=1  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
-XMLNN  outn   outp   xn     VSS sg13_lv_nmos w=3u     l=0.13u  ng=1  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
-XMLPP  outp   outn   VDD    VDD sg13_lv_pmos w=1.5u   l=0.13u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
-XMLPN  outn   outp   VDD    VDD sg13_lv_pmos w=1.5u   l=0.13u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
-XMSP   outp   clkb   VDD    VDD sg13_lv_pmos w=1u     l=0.13u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMSN   outn   clkb   VDD    VDD sg13_lv_pmos w=1u     l=0.13u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* STRB and STRBB are the two switch-gate nodes, 0 V to VCC, so they reach
+* only thick-oxide gates. STRB rising (quench start) pulls pre_n down; STRBB
+* high lifts it through a follower to about 0.8 V and the keeper finishes.
+XMSTRB  pre_n STRB  VSS   VSS   sg13_hv_nmos  w=8u   l=0.45u ng=2
++       as=2.16p  ad=1.44p  ps=11.2u  pd=7.72u
+XMSTRBB VDD   STRBB pre_n VSS   sg13_hv_nmos  w=4u   l=0.45u ng=1
++       as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMKEEP  pre_n pre   VDD   VDD   sg13_lv_pmos  w=0.5u l=0.13u ng=1
++       as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMPREN  pre   pre_n VSS   VSS   sg13_lv_nmos  w=4u   l=0.13u ng=2
++       as=1.02p  ad=0.68p  ps=6.04u  pd=4.68u
+XMPREP  pre   pre_n VDD   VDD   sg13_lv_pmos  w=1u   l=0.13u ng=1
++       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* ----------------------------------------------------------------------------
+* Latch, evaluates while pre is high
+* ----------------------------------------------------------------------------
+XMTAIL  tail  pre   VSS   VSS   sg13_lv_nmos  w=16u  l=0.13u ng=4
++       as=2.72p  ad=2.04p  ps=18.7u  pd=13.4u
+XMINP   xp    shp   tail  VSS   sg13_lv_nmos  w=16u  l=0.13u ng=4
++       as=2.72p  ad=2.04p  ps=18.7u  pd=13.4u
+XMINN   xn    shn   tail  VSS   sg13_lv_nmos  w=16u  l=0.13u ng=4
++       as=2.72p  ad=2.04p  ps=18.7u  pd=13.4u
+
+* outp falls when INP is above INN
+XMLNP   outp  outn  xp    VSS   sg13_lv_nmos  w=3u   l=0.13u ng=1
++       as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XMLNN   outn  outp  xn    VSS   sg13_lv_nmos  w=3u   l=0.13u ng=1
++       as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XMLPP   outp  outn  VDD   VDD   sg13_lv_pmos  w=3u   l=0.13u ng=1
++       as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XMLPN   outn  outp  VDD   VDD   sg13_lv_pmos  w=3u   l=0.13u ng=1
++       as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+
+* precharge
+XMPCOP  outp  pre   VDD   VDD   sg13_lv_pmos  w=2u   l=0.13u ng=1
++       as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMPCON  outn  pre   VDD   VDD   sg13_lv_pmos  w=2u   l=0.13u ng=1
++       as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMPCXP  xp    pre   VDD   VDD   sg13_lv_pmos  w=2u   l=0.13u ng=1
++       as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMPCXN  xn    pre   VDD   VDD   sg13_lv_pmos  w=2u   l=0.13u ng=1
++       as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * ----------------------------------------------------------------------------
 * SR hold
 * ----------------------------------------------------------------------------
-* Each latch output drives one inverter only. A gate of the latch itself would
-* load outp and outn by the held state and favour the last decision.
-XNIP   set    outn   VSS    VSS sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XPIP   set    outn   VDD    VDD sg13_lv_pmos w=1.5u   l=0.13u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
-XNIN   reset  outp   VSS    VSS sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XPIN   reset  outp   VDD    VDD sg13_lv_pmos w=1.5u   l=0.13u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
+* Each latch output drives one equal inverter, so its load does not depend on
+* the held state. The inverters trip near 0.4 V, below the common dip that
+* both outputs make before they part, so only the winner sets the hold latch.
+XMSPN   setp  outp  VSS   VSS   sg13_lv_nmos  w=4u   l=0.13u ng=2
++       as=1.02p  ad=0.68p  ps=6.04u  pd=4.68u
+XMSPP   setp  outp  VDD   VDD   sg13_lv_pmos  w=1u   l=0.13u ng=1
++       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMSNN   setn  outn  VSS   VSS   sg13_lv_nmos  w=4u   l=0.13u ng=2
++       as=1.02p  ad=0.68p  ps=6.04u  pd=4.68u
+XMSNP   setn  outn  VDD   VDD   sg13_lv_pmos  w=1u   l=0.13u ng=1
++       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
-* set and reset pull the latch over directly, so no stacked pull-up sits in the path
-XNSS   qb     set    VSS    VSS sg13_lv_nmos w=3u     l=0.13u  ng=2  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
-XNSR   q      reset  VSS    VSS sg13_lv_nmos w=3u     l=0.13u  ng=2  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
-XNKA   q      qb     VSS    VSS sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XPKA   q      qb     VDD    VDD sg13_lv_pmos w=1.5u   l=0.13u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
-XNKB   qb     q      VSS    VSS sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XPKB   qb     q      VDD    VDD sg13_lv_pmos w=1.5u   l=0.13u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
+* q = nor(setn, qb), qb = nor(setp, q)
+XMQP1   q1    setn  VDD   VDD   sg13_lv_pmos  w=4u   l=0.13u ng=2
++       as=1.02p  ad=0.68p  ps=6.04u  pd=4.68u
+XMQP2   q     qb    q1    VDD   sg13_lv_pmos  w=4u   l=0.13u ng=2
++       as=1.02p  ad=0.68p  ps=6.04u  pd=4.68u
+XMQN1   q     setn  VSS   VSS   sg13_lv_nmos  w=1u   l=0.13u ng=1
++       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMQN2   q     qb    VSS   VSS   sg13_lv_nmos  w=1u   l=0.13u ng=1
++       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMBP1   qb1   setp  VDD   VDD   sg13_lv_pmos  w=4u   l=0.13u ng=2
++       as=1.02p  ad=0.68p  ps=6.04u  pd=4.68u
+XMBP2   qb    q     qb1   VDD   sg13_lv_pmos  w=4u   l=0.13u ng=2
++       as=1.02p  ad=0.68p  ps=6.04u  pd=4.68u
+XMBN1   qb    setp  VSS   VSS   sg13_lv_nmos  w=1u   l=0.13u ng=1
++       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMBN2   qb    q     VSS   VSS   sg13_lv_nmos  w=1u   l=0.13u ng=1
++       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * output
-XND    DEC    qb     VSS    VSS sg13_lv_nmos w=1u     l=0.13u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XPD    DEC    qb     VDD    VDD sg13_lv_pmos w=2u     l=0.13u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMD1N   decb  q     VSS   VSS   sg13_lv_nmos  w=1u   l=0.13u ng=1
++       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMD1P   decb  q     VDD   VDD   sg13_lv_pmos  w=2u   l=0.13u ng=1
++       as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMD2N   DEC   decb  VSS   VSS   sg13_lv_nmos  w=1u   l=0.13u ng=1
++       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMD2P   DEC   decb  VDD   VDD   sg13_lv_pmos  w=2u   l=0.13u ng=1
++       as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-CWCLK  clk    VSS 3f
-CWCLKB clkb   VSS 2f
-CWDP   dp     VSS 1f
-CWDN   dn     VSS 1f
-CWOUTP outp   VSS 1f
-CWOUTN outn   VSS 1f
+CWSHP   shp   VSS  2f
+CWSHN   shn   VSS  2f
+CWPRE   pre   VSS  3f
+CWOUTP  outp  VSS  1f
+CWOUTN  outn  VSS  1f
 
 .ends comparator

@@ -14,8 +14,8 @@ XRBP  VB   BP   VSS rppd     w=0.5u l=3.85u
 XRBN  VB   BN   VSS rppd     w=0.5u l=3.85u
 
 * feedback capacitors, opposite collector to base
-XCFP  TN   BP       cap_cmim w=9.3u l=9.3u
-XCFN  TP   BN       cap_cmim w=9.3u l=9.3u
+XCFP  TN   BP       cap_cmim w=8.8u l=8.8u
+XCFN  TP   BN       cap_cmim w=8.8u l=8.8u
 
 * tank capacitance; it sets the low tank impedance that bounds the saturated swing
 XCX   TP   TN       cap_cmim w=9u   l=9u

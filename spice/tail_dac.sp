@@ -4,7 +4,7 @@
 
 .subckt tail_dac TAIL SWG SWGB CODE4 CODE3 CODE2 CODE1 CODE0 IREF VCC VSS
 
-* reference diode; the units are 46/48 of it and run at a lower drain voltage
+* reference diode; the units are 54/48 of it and run at a lower drain voltage
 XMD   IREF IREF VSS VSS sg13_hv_nmos w=48u l=1u ng=4 as=12.72e-12 ad=9.12e-12 ps=74.12u pd=49.52u
 
 * steering switch, on-phase to TAIL, quench to VCC
@@ -16,93 +16,93 @@ XRGS  SWG  GS   VSS rppd w=2u l=2.0u
 XRGSB SWGB GSB  VSS rppd w=2u l=2.0u
 
 * base current, 16 units
-XMB1   ND   IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
-XMB2   ND   IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
-XMB3   ND   IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
-XMB4   ND   IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
-XMB5   ND   IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
-XMB6   ND   IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
-XMB7   ND   IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
-XMB8   ND   IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
-XMB9   ND   IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
-XMB10  ND   IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
-XMB11  ND   IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
-XMB12  ND   IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
-XMB13  ND   IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
-XMB14  ND   IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
-XMB15  ND   IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
-XMB16  ND   IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMB1   ND   IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
+XMB2   ND   IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
+XMB3   ND   IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
+XMB4   ND   IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
+XMB5   ND   IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
+XMB6   ND   IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
+XMB7   ND   IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
+XMB8   ND   IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
+XMB9   ND   IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
+XMB10  ND   IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
+XMB11  ND   IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
+XMB12  ND   IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
+XMB13  ND   IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
+XMB14  ND   IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
+XMB15  ND   IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
+XMB16  ND   IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 
 * bit 4, 16 units behind their own switches
-XMU4_1  U4_1  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU4_1  U4_1  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS4_1  ND   CODE4 U4_1  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_2  U4_2  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU4_2  U4_2  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS4_2  ND   CODE4 U4_2  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_3  U4_3  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU4_3  U4_3  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS4_3  ND   CODE4 U4_3  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_4  U4_4  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU4_4  U4_4  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS4_4  ND   CODE4 U4_4  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_5  U4_5  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU4_5  U4_5  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS4_5  ND   CODE4 U4_5  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_6  U4_6  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU4_6  U4_6  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS4_6  ND   CODE4 U4_6  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_7  U4_7  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU4_7  U4_7  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS4_7  ND   CODE4 U4_7  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_8  U4_8  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU4_8  U4_8  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS4_8  ND   CODE4 U4_8  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_9  U4_9  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU4_9  U4_9  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS4_9  ND   CODE4 U4_9  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_10 U4_10 IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU4_10 U4_10 IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS4_10 ND   CODE4 U4_10 VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_11 U4_11 IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU4_11 U4_11 IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS4_11 ND   CODE4 U4_11 VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_12 U4_12 IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU4_12 U4_12 IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS4_12 ND   CODE4 U4_12 VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_13 U4_13 IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU4_13 U4_13 IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS4_13 ND   CODE4 U4_13 VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_14 U4_14 IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU4_14 U4_14 IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS4_14 ND   CODE4 U4_14 VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_15 U4_15 IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU4_15 U4_15 IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS4_15 ND   CODE4 U4_15 VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_16 U4_16 IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU4_16 U4_16 IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS4_16 ND   CODE4 U4_16 VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
 
 * bit 3, 8 units behind their own switches
-XMU3_1  U3_1  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU3_1  U3_1  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS3_1  ND   CODE3 U3_1  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU3_2  U3_2  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU3_2  U3_2  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS3_2  ND   CODE3 U3_2  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU3_3  U3_3  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU3_3  U3_3  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS3_3  ND   CODE3 U3_3  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU3_4  U3_4  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU3_4  U3_4  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS3_4  ND   CODE3 U3_4  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU3_5  U3_5  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU3_5  U3_5  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS3_5  ND   CODE3 U3_5  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU3_6  U3_6  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU3_6  U3_6  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS3_6  ND   CODE3 U3_6  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU3_7  U3_7  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU3_7  U3_7  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS3_7  ND   CODE3 U3_7  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU3_8  U3_8  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU3_8  U3_8  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS3_8  ND   CODE3 U3_8  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
 
 * bit 2, 4 units behind their own switches
-XMU2_1  U2_1  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU2_1  U2_1  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS2_1  ND   CODE2 U2_1  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU2_2  U2_2  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU2_2  U2_2  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS2_2  ND   CODE2 U2_2  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU2_3  U2_3  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU2_3  U2_3  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS2_3  ND   CODE2 U2_3  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU2_4  U2_4  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU2_4  U2_4  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS2_4  ND   CODE2 U2_4  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
 
 * bit 1, 2 units behind their own switches
-XMU1_1  U1_1  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU1_1  U1_1  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS1_1  ND   CODE1 U1_1  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU1_2  U1_2  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+XMU1_2  U1_2  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS1_2  ND   CODE1 U1_2  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
 
-* bit 0, 1 unit behind their own switches
-XMU0_1  U0_1  IREF VSS VSS sg13_hv_nmos w=46u l=1u ng=4 as=12.19e-12 ad=8.74e-12 ps=71.12u pd=47.52u
+* bit 0, one unit behind its own switch
+XMU0_1  U0_1  IREF VSS VSS sg13_hv_nmos w=54u l=1u ng=4 as=14.31e-12 ad=10.26e-12 ps=83.12u pd=55.52u
 XMS0_1  ND   CODE0 U0_1  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
 
 * estimated wire loads

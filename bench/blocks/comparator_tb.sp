@@ -11,9 +11,13 @@ VDD    vdd   0  {vdd_logic}
 * ----------------------------------------------------------------------------
 * Strobe, 1 GHz on the VCC level from 200 ohm
 * ----------------------------------------------------------------------------
-* Falling mid-levels at 0.75 ns plus whole nanoseconds.
-VSTRB  strbs 0  pulse(0 {vdd} 0.2n 100p 100p 400p 1n)
+* The fall takes 135 ps from 80 to 20 %, the slowest switch-gate edge, at
+* 50 % duty as the switch gate runs.
+* Falling mid-levels at 0.81 ns plus whole nanoseconds.
+VSTRB  strbs 0  pulse({vdd} 0 0.2n 100p 225p 337p 1n)
 RSTRB  strbs strb 200
+VSTRBB strbbs 0 pulse(0 {vdd} 0.2n 100p 225p 337p 1n)
+RSTRBB strbbs strbb 200
 
 * ----------------------------------------------------------------------------
 * Inputs, common mode 0.4 V from 300 ohm and 10 fF
@@ -37,14 +41,14 @@ CINN   inn   0    10f
 * ----------------------------------------------------------------------------
 * Device under test and load
 * ----------------------------------------------------------------------------
-XDUT   inp inn strb dec vdd 0 comparator
+XDUT   inp inn strb strbb dec vdd 0 comparator
 CDEC   dec   0    10f
 
 .option method=gear reltol=1e-4
 
 .control
 save v(strbs) v(strb) v(dec) v(vdd) i(VDD)
-tran 1p 50.5n 0 2p
+tran 1p 51n 0 2p
 
 meas tran strb_high max v(strbs)
 meas tran vdd_logic find v(vdd) at=1n
@@ -74,9 +78,9 @@ let settle_max = 0
 let k = 0
 while k < 8
   let t_from = (k + 1.5)*1e-9
-  meas tran t_strobe when v(strb)=strb_mid fall=1 td=$&t_from
-  let t_check = t_strobe + 500e-12
-  let t_valid = t_strobe + 250e-12
+  meas tran t_strobe when v(strb)=strb_mid rise=1 td=$&t_from
+  let t_check = t_strobe + 950e-12
+  let t_valid = t_strobe + 900e-12
   meas tran v_check find v(dec) at=$&t_check
   meas tran v_valid find v(dec) at=$&t_valid
   if (v_check gt dec_mid) ne expect[k]
@@ -119,7 +123,7 @@ let last = 0
 let k = 0
 while k < 40
   let t_strobe = (k + 10.75)*1e-9
-  let t_check = t_strobe + 500e-12
+  let t_check = t_strobe + 950e-12
   meas tran v_check find v(dec) at=$&t_check
   let now = v_check gt dec_mid
   if now ne last

@@ -113,8 +113,8 @@ foreach c 16 0 31 -24
     meas tran ihi avg itap from=5.55n to=5.68n
     let i20 = ilo+0.2*(ihi-ilo)
     let i80 = ilo+0.8*(ihi-ilo)
-    meas tran t20 when itap=$&i20 rise=1 from=5.05n to=5.5n
-    meas tran t80 when itap=$&i80 rise=1 from=5.05n to=5.5n
+    meas tran t20 when itap=$&i20 rise=1 from=5.05n to=5.68n
+    meas tran t80 when itap=$&i80 rise=1 from=5.05n to=5.68n
     let tail_edge_ps = (t80-t20)*1e12
     let tail_ma      = (ihi-ilo)*1e3
     meas tran ivcc avg i(VCC) from=4.25n to=5.25n
