@@ -10,9 +10,9 @@ CORNER   ?= tt
 
 SPICE    := $(wildcard spice/*.sp)
 
-# slot changes sit in the middle of the quench phase
-QUENCH_CHANGE_1G := 0.75e-9
-QUENCH_CHANGE_2G := 0.375e-9
+# slot changes sit in the quench phase, after the last peak has decayed
+QUENCH_CHANGE_1G := 0.2e-9
+QUENCH_CHANGE_2G := 0.1e-9
 
 BUILT := build/rtl/lemqa_cal.vvp \
          build/stimulus/main_rf.inc \

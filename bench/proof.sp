@@ -1,6 +1,6 @@
 Lemqa proof: growth, quench and decay of a -50 dBm seed at code 16
 * ============================================================================
-* proof.sp   regeneration of a -50 dBm seed, 12 quench periods
+* proof.sp   regeneration of a -50 dBm seed, 16 quench periods
 * ============================================================================
 
 .param fq = 1g
@@ -34,7 +34,7 @@ vrf     rf_open  0  sin(0 2m 60g)
 .save v(xdut.xcore.tail)
 
 .control
-tran 0.5p 12n 0 0.5p uic
+tran 0.5p 16n 0 0.5p uic
 
 * tail current, as the summed drop of the eight equal degeneration resistors
 let itail = v(xdut.xcore.xpair.ep1) + v(xdut.xcore.xpair.ep2) + v(xdut.xcore.xpair.ep3)

@@ -15,6 +15,8 @@ xdac    tail swg swgb code4 0 0 0 0 iref vcc 0 tail_dac
 
 .control
 tran 10p 30n 0 10p uic
+set wr_singlescale
+wrdata startup.dat v(xdac.ng) v(xdac.pd) i(vtailm) v(iref)
 meas tran i_end avg i(vtailm) from=28n to=30n
 meas tran t_settle when i(vtailm)='0.99*i_end' rise=1
 let i_end_ma = i_end * 1e3

@@ -1,145 +1,179 @@
-quench limiter and comparator testbench
+quench limiter testbench over the tail DAC
 * ============================================================================
-* quench_tb.sp   quench limiter and comparator block bench
+* quench_tb.sp   quench limiter driving the tail DAC from a supply ramp
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Supplies
+* Supplies, ramped from zero
 * ----------------------------------------------------------------------------
-VCC    vcc 0 {vdd}
-VDD    vdd 0 {vdd_logic}
+VCCQ   vccq  0 pwl(0 0 2n {vdd})
+VCCD   vccd  0 pwl(0 0 2n {vdd})
+VDDQ   vddq  0 pwl(0 0 2n {vdd_logic})
+VCODE  code4 0 pwl(0 0 2n {vdd_logic})
 
 * ----------------------------------------------------------------------------
-* Quench clock, 1 GHz from 2 x 50 ohm
+* Quench clock from 2 x 50 ohm, 0.4 Vpp differential
 * ----------------------------------------------------------------------------
-VQP    qsp 0 dc 0 sin(0  0.2 1g 0 0 0)
-VQN    qsn 0 dc 0 sin(0 -0.2 1g 0 0 0)
-RQP    qsp qckp 50
-RQN    qsn qckn 50
+VQP    qsp   0 dc 0 sin(0  0.1 1g 0 0 0)
+VQN    qsn   0 dc 0 sin(0 -0.1 1g 0 0 0)
+RQP    qsp   qckp 50
+RQN    qsn   qckn 50
 
 * ----------------------------------------------------------------------------
-* Device under test
+* Device under test and its tail DAC at code 16
 * ----------------------------------------------------------------------------
-XDUT   qckp qckn swg swgb qck vcc vdd 0 quench_limiter
-XCMP   inp  inn  swg  dec vdd 0 comparator
+XDUT   qckp qckn swg swgb qck vccq vddq 0 quench_limiter
+XDAC   tail swg swgb code4 0 0 0 0 iref vccd 0 tail_dac
+
+IREF   0     iref 100u
+
+* The DAC mirror gate takes tens of ns to charge from IREF alone. For the edge
+* runs it is pulled to a replica of the reference diode over the first 1.5 ns,
+* and the 100 uA source holds it afterwards. kick = 0 leaves IREF alone.
+.param kick = 1
+XREP   rep   rep 0 0 sg13_hv_nmos w=48u l=1u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
+IREP   0     rep  100u
+BKICK  0     iref I = {kick}*50m*(v(rep) - v(iref))*(1 - u(time - 1.5n))
+
+* The tail is held at the pair's emitter level, and VTAIL reads its current.
+VTSET  tset  0    0.3
+VTAIL  tset  tail 0
 
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-* steering switch halves, each with its own source and drain bias
-XSWA   da swg  sa 0 sg13_hv_nmos w=60u l=0.45u ng=12 as=14p ad=12p ps=80u pd=70u
-XSWB   db swgb sb 0 sg13_hv_nmos w=60u l=0.45u ng=12 as=14p ad=12p ps=80u pd=70u
-VDA    vda 0 0.6
-RDA    vda da 20
-VDB    vdb 0 0.6
-RDB    vdb db 20
-VSA    vsa 0 0.25
-RSA    vsa sa 20
-VSB    vsb 0 0.25
-RSB    vsb sb 20
+CSTB   swg   0 7f
+CQCK   qck   0 20f
 
-CQCK   qck 0 20f
-CDEC   dec 0 10f
-
-* ----------------------------------------------------------------------------
-* Comparator inputs
-* ----------------------------------------------------------------------------
-* The difference steps in the middle of each on-phase, far from the strobe.
-VINN   inn 0 0.4
-VINP   inp 0 pwl(0 0.402  1.45n 0.402 1.46n 0.402  2.45n 0.402 2.46n 0.398
-+              3.45n 0.398 3.46n 0.402  4.45n 0.402 4.46n 0.398  5.45n 0.398 5.46n 0.402)
-
-.option reltol=1e-4
+.option method=gear reltol=1e-4
 
 .control
-save v(qckp) v(qckn) v(swg) v(swgb) v(qck) v(dec) v(inp) v(inn) i(VCC) i(VDD)
-+ v(xdut.out1p) v(xdut.out1n) v(xdut.tail1) v(xdut.out2p) v(xdut.out2n) v(xdut.tail2)
-+ v(xcmp.outp) v(xcmp.outn)
-tran 1p 6n 0 2p
+save v(swg) v(swgb) v(qck) i(VTAIL) i(VCCQ) i(VDDQ) v(xdac.nd) v(iref)
++ v(xdut.o1p) v(xdut.o1n) v(xdut.e1) v(xdut.o2p) v(xdut.o2n) v(xdut.e2)
 
-* switch gate levels over the last two periods
-meas tran swg_high_v max v(swg) from=4n to=6n
-meas tran swg_low_v  min v(swg) from=4n to=6n
-let span = swg_high_v - swg_low_v
-let l20 = swg_low_v + 0.2*span
-let l50 = swg_low_v + 0.5*span
-let l80 = swg_low_v + 0.8*span
-meas tran tr20 when v(swg)=l20 rise=1 td=3.5n
-meas tran tr80 when v(swg)=l80 rise=1 td=tr20
-meas tran tf80 when v(swg)=l80 fall=1 td=tr80
-meas tran tf20 when v(swg)=l20 fall=1 td=tr80
-let swg_rise_ps = (tr80 - tr20)*1e12
-let swg_fall_ps = (tf20 - tf80)*1e12
-meas tran ta when v(swg)=l50 rise=1 td=3.5n
-meas tran tb when v(swg)=l50 fall=1 td=ta
-meas tran tc when v(swg)=l50 rise=1 td=tb
-let swg_duty_pct = 100*(tb - ta)/(tc - ta)
-meas tran tbb when v(swgb)=l50 rise=1 td=ta
-let swg_skew_ps = (tbb - tb)*1e12
+* plain: IREF alone; main: mirror gate preset; fast: preset, 2 GHz clock
+foreach run 1 2 3
+  if $run = 1
+    set tag = "plain_"
+    set freq = 1e9
+    alterparam kick = 0
+    reset
+  end
+  if $run = 2
+    set tag = ""
+    set freq = 1e9
+    alterparam kick = 1
+    reset
+  end
+  if $run = 3
+    set tag = "fast_"
+    set freq = 2e9
+    alter @vqp[sin] = [ 0  0.1 2e9 0 0 0 ]
+    alter @vqn[sin] = [ 0 -0.1 2e9 0 0 0 ]
+  end
+  let tstop = 8n - 2n*($run = 3)
+  let per = 1/$freq
+  tran 0.5p $&tstop 0 0.5p uic
 
-* QCK
-meas tran qa when v(qck)=0.6 rise=1 td=3.5n
-meas tran qb when v(qck)=0.6 fall=1 td=qa
-meas tran qc when v(qck)=0.6 rise=1 td=qb
-let qck_duty_pct = 100*(qb - qa)/(qc - qa)
-let qck_delay_ps = (qa - ta)*1e12
-meas tran qck_high_v max v(qck) from=4n to=6n
-meas tran qck_low_v  min v(qck) from=4n to=6n
+  let itail = i(VTAIL)
+  let vswg  = v(swg)
+  let vqck  = v(qck)
 
-* decisions: strobe k falls near k + 0.9 ns, DEC sampled 0.65 ns later
-meas tran dec1 find v(dec) at=1.55n
-meas tran dec2 find v(dec) at=2.55n
-meas tran dec3 find v(dec) at=3.55n
-meas tran dec4 find v(dec) at=4.55n
-meas tran dec5 find v(dec) at=5.55n
-let errors = abs((dec1 gt 0.6) - 1) + abs((dec2 gt 0.6) - 1) + abs(dec3 gt 0.6) + abs((dec4 gt 0.6) - 1) + abs(dec5 gt 0.6)
-let decision_errors = errors
+  * tail current levels over the last two periods
+  let t0 = tstop - 2*per
+  meas tran ion  max itail from=$&t0 to=$&tstop
+  meas tran ioff min itail from=$&t0 to=$&tstop
+  let i20 = ioff + 0.2*(ion - ioff)
+  let i50 = ioff + 0.5*(ion - ioff)
+  let i80 = ioff + 0.8*(ion - ioff)
 
-* delay from the strobe (SWG falling through mid-level) to the latch output
-let split = abs(v(xcmp.outn) - v(xcmp.outp))
-meas tran ts when v(swg)=l50 fall=1 td=2.5n
-meas tran td when split=0.6 rise=1 td=ts
-meas tran tdec when v(dec)=0.6 cross=1 td=ts
-let decision_delay_ps = (td - ts)*1e12
-let dec_delay_ps = (tdec - ts)*1e12
+  * last whole period, from one rising midpoint to the next
+  meas tran ra when itail=i50 rise=1 td=$&t0
+  meas tran fa when itail=i50 fall=1 td=ra
+  meas tran rb when itail=i50 rise=1 td=fa
+  meas tran r20 when itail=i20 rise=1 td=$&t0
+  meas tran r80 when itail=i80 rise=1 td=r20
+  meas tran f80 when itail=i80 fall=1 td=r80
+  meas tran f20 when itail=i20 fall=1 td=f80
+  let tail_rise_ps = (r80 - r20)*1e12
+  let tail_fall_ps = (f20 - f80)*1e12
+  let tail_duty_pct = 100*(fa - ra)/(rb - ra)
+  let tail_on_ma = ion*1e3
+  let tail_off_ma = ioff*1e3
 
-* supplies, averaged over two periods
-meas tran ivcc avg i(VCC) from=4n to=6n
-meas tran ivdd avg i(VDD) from=4n to=6n
-let ivcc_ma = -ivcc*1e3
-let ivdd_ma = -ivdd*1e3
+  * third period, to see that the start-up is over
+  let t3 = 2*per
+  meas tran r3 when itail=i50 rise=1 td=$&t3
+  meas tran f3 when itail=i50 fall=1 td=r3
+  meas tran rr3 when itail=i50 rise=1 td=f3
+  let tail_duty_p3_pct = 100*(f3 - r3)/(rr3 - r3)
+  let t3e = 3*per
+  meas tran ion3 max itail from=$&t3 to=$&t3e
+  let tail_on_p3_ma = ion3*1e3
 
-* largest collector-emitter voltage
-let vce1 = vecmax(v(xdut.out1p) - v(xdut.tail1))
-let vce2 = vecmax(v(xdut.out1n) - v(xdut.tail1))
-let vce3 = vecmax(v(xdut.out2p) - v(xdut.tail2))
-let vce4 = vecmax(v(xdut.out2n) - v(xdut.tail2))
-let vce_max_v = vce1
-if vce2 > vce_max_v
-  let vce_max_v = vce2
+  * switch gates and the DAC common node
+  meas tran swg_high_v max vswg from=$&t0 to=$&tstop
+  meas tran swg_low_v  min vswg from=$&t0 to=$&tstop
+  meas tran swgb_high_v max v(swgb) from=$&t0 to=$&tstop
+  meas tran swgb_low_v  min v(swgb) from=$&t0 to=$&tstop
+  meas tran nd_min_v min v(xdac.nd) from=$&t0 to=$&tstop
+  meas tran nd_max_v max v(xdac.nd) from=$&t0 to=$&tstop
+  let g50 = 0.5*(swg_high_v + swg_low_v)
+  meas tran ga when vswg=g50 rise=1 td=$&t0
+  meas tran gb when vswg=g50 fall=1 td=ga
+  meas tran gc when vswg=g50 rise=1 td=gb
+  let swg_duty_pct = 100*(gb - ga)/(gc - ga)
+
+  * QCK against the rising switch gate
+  meas tran qck_high_v max vqck from=$&t0 to=$&tstop
+  let q50 = 0.5*qck_high_v
+  meas tran qa when vqck=q50 rise=1 td=$&t0
+  meas tran qb when vqck=q50 fall=1 td=qa
+  meas tran qc when vqck=q50 rise=1 td=qb
+  let qck_duty_pct = 100*(qb - qa)/(qc - qa)
+  let dq = qa - ga
+  if dq > per/2
+    let dq = dq - per
+  end
+  if dq < -per/2
+    let dq = dq + per
+  end
+  let qck_minus_swg_ps = dq*1e12
+
+  * supply currents over the last two periods
+  meas tran ivcc avg i(VCCQ) from=$&t0 to=$&tstop
+  meas tran ivdd avg i(VDDQ) from=$&t0 to=$&tstop
+  let ivcc_ma = -ivcc*1e3
+  let ivdd_ma = -ivdd*1e3
+
+  * largest collector-emitter voltage over the whole run
+  let vce = vecmax(v(xdut.o1n) - v(xdut.e1))
+  let vce = max(vce, vecmax(v(xdut.o1p) - v(xdut.e1)))
+  let vce = max(vce, vecmax(v(xdut.o2n) - v(xdut.e2)))
+  let vce_max_v = max(vce, vecmax(v(xdut.o2p) - v(xdut.e2)))
+
+  echo "{$tag}tail_rise_ps = $&tail_rise_ps"
+  echo "{$tag}tail_fall_ps = $&tail_fall_ps"
+  echo "{$tag}tail_duty_pct = $&tail_duty_pct"
+  echo "{$tag}tail_on_ma = $&tail_on_ma"
+  echo "{$tag}tail_off_ma = $&tail_off_ma"
+  echo "{$tag}tail_duty_p3_pct = $&tail_duty_p3_pct"
+  echo "{$tag}tail_on_p3_ma = $&tail_on_p3_ma"
+  echo "{$tag}swg_high_v = $&swg_high_v"
+  echo "{$tag}swg_low_v = $&swg_low_v"
+  echo "{$tag}swgb_high_v = $&swgb_high_v"
+  echo "{$tag}swgb_low_v = $&swgb_low_v"
+  echo "{$tag}swg_duty_pct = $&swg_duty_pct"
+  echo "{$tag}nd_min_v = $&nd_min_v"
+  echo "{$tag}nd_max_v = $&nd_max_v"
+  echo "{$tag}qck_duty_pct = $&qck_duty_pct"
+  echo "{$tag}qck_minus_swg_ps = $&qck_minus_swg_ps"
+  echo "{$tag}ivcc_ma = $&ivcc_ma"
+  echo "{$tag}ivdd_ma = $&ivdd_ma"
+  echo "{$tag}vce_max_v = $&vce_max_v"
+  meas tran iref_end_v find v(iref) at=$&tstop
+  echo "{$tag}iref_end_v = $&iref_end_v"
+  write quench_{$run}.raw v(swg) v(swgb) v(qck) i(VTAIL) v(xdac.nd) v(iref)
 end
-if vce3 > vce_max_v
-  let vce_max_v = vce3
-end
-if vce4 > vce_max_v
-  let vce_max_v = vce4
-end
-
-echo "swg_high_v = $&swg_high_v"
-echo "swg_low_v = $&swg_low_v"
-echo "swg_rise_ps = $&swg_rise_ps"
-echo "swg_fall_ps = $&swg_fall_ps"
-echo "swg_duty_pct = $&swg_duty_pct"
-echo "swg_skew_ps = $&swg_skew_ps"
-echo "qck_high_v = $&qck_high_v"
-echo "qck_low_v = $&qck_low_v"
-echo "qck_duty_pct = $&qck_duty_pct"
-echo "qck_delay_ps = $&qck_delay_ps"
-echo "decision_errors = $&decision_errors"
-echo "decision_delay_ps = $&decision_delay_ps"
-echo "dec_delay_ps = $&dec_delay_ps"
-echo "ivcc_ma = $&ivcc_ma"
-echo "ivdd_ma = $&ivdd_ma"
-echo "vce_max_v = $&vce_max_v"
 .endc
 .end
