@@ -82,3 +82,121 @@ with the least headroom, with the values of section 1.
      - Tank at VCC, emitters near 1.42 - 0.92 = 0.50 V.
      - rppd sinks, which work at any emitter level; the detector is AC-coupled
        with its own bias.
+
+3. Blocks as built
+==================
+
+Every block is a hand-written SPICE subcircuit in ``spice/``, one block a
+file, with its estimated wire loads kept apart at the end of the file. The
+table below gives the function of each block, its main devices and the bench
+that was run on it alone. All figures in this section are from the schematic
+at tt unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Block
+     - As built
+     - Block bench and result
+   * - sro_pair
+     - Four npn13G2 (Nx = 3) per side, each with a 21 ohm rppd emitter
+       resistor; 8.8 x 8.8 um cap_cmim feedback capacitors; bases at 0.86 VCC
+       through 2 kohm; a 9 x 9 um cap_cmim across the tank that keeps the
+       saturated swing, and so the collector-emitter voltage, low.
+     - ``bench/blocks/core_tb.sp``: code 16 gives 31.8 dB over 1 mV at the
+       tank, residue 43.0 dB below the peak, worst HBT 1.27 V (1.35 V at
+       ff_cold).
+   * - injection_balun
+     - npn13G2 (Nx = 2) differential pair with a 250 ohm rppd tail, 1.0 mA,
+       sg13_lv_nmos 16/0.13 um common gates at VCC, 49 ohm rppd input
+       termination and 216 fF coupling.
+     - Same bench: seed 9.9 dB below the source voltage; input impedance
+       48 - j10 ohm; reverse isolation about 70 dB (separate runs of the core
+       helper bench).
+   * - tail_dac
+     - IREF mirrored eight times into a 148/0.5 um sg13_hv_nmos reference;
+       sixteen units' worth of base current in one device; 31 units of
+       27/0.5 um, each a separate instance, and one switch a bit of 30 um per
+       unit; a 320 um steering pair behind about 100 ohm of gate resistance.
+     - ``bench/blocks/core_startup.sp``: 3.30 mA at code 16 with the tail
+       node at 0.3 V, settled to 1 % 6.6 ns after a 2 ns supply ramp
+       (8.1 ns at ss_cold); IREF pin 0.88 V.
+   * - tank
+     - 18 pH per half with 0.452 ohm in series, Q = 15 at 60 GHz.
+     - Oscillation at 59.8 GHz in the core bench.
+   * - quench_limiter
+     - AC-coupled input, two npn13G2 CML stages at about 220 uA, a DC-coupled
+       current-mirror converter on VDD, thin-oxide pre-drivers and a
+       thick-oxide final inverter on VCC for each switch gate; QCK buffered
+       from the SWG chain.
+     - ``bench/blocks/quench_tb.sp``: tail duty 49.9 % at tt and 41 to 57 %
+       over corners; no toggling at 2 GHz.
+   * - output_buffer
+     - npn13G2 (Nx = 4) followers at 1.5 mA a side with 445 ohm rppd sinks and
+       60 ohm base resistors.
+     - ``bench/blocks/output_tb.sp``: -0.87 dB at 60 GHz into the detector and
+       20 fF, 18.4 fF input capacitance per side.
+   * - envelope_detector
+     - Four npn13G2 per detector device and per replica device, 450 fF
+       coupling, 200 uA per pair, 300 ohm and 10 fF filters, replica offset
+       from two identical rppd dividers on VREF.
+     - Same bench: 3.64 mV per dB at 100 mV, VDET peak minus VREP of
+       -0.24 mV at 100 mV (0.07 dB).
+   * - comparator
+     - pMOS followers lifting the detector level by about 0.5 V, an nMOS
+       StrongARM clocked from both switch-gate nodes through a thick-oxide
+       receiver, skewed inverters and a NOR hold latch.
+     - ``bench/blocks/comparator_tb.sp``: no wrong decision from 1 to 20 mV,
+       decision in 752 ps, 0.39 mA from VDD, 0.31 mV offset on a slow ramp;
+       ff_cold 527 ps; no decision at ss_cold and ss_hot.
+
+4. Timing of one quench period
+==============================
+
+At tt the switch gate rises 0.35 ns after a whole nanosecond of the bench's
+quench clock and falls at 0.09 ns. The tail current follows about 195 ps
+after the rising gate, because the switch needs about 1 V of gate, and
+falls about 25 ps before the falling gate crosses mid-swing. The envelope
+maximum at OUTP-OUTN comes just before the tail falls. The benches change
+their input level 0.2 ns after the whole nanosecond, inside the quench.
+
+The comparator is strobed by the rising SWGB (the falling SWG) and decides
+in about 0.75 ns. The logic samples DEC at the rising QCK, which comes with
+the next rising switch gate, so each sample is the decision of the strobe
+before the previous one. The logic counts the periods of a bit so that the
+three samples of a bit are taken after the DAC has settled.
+
+5. Calibration logic
+====================
+
+``rtl/lemqa_cal.sv`` runs on QCK as one clock domain with a step enable. Its
+reset is asynchronous and its release is synchronised in two stages. The
+code starts at 16, the trial of the most significant bit. Each bit takes
+eight steps: the code is applied, five steps let the DAC settle, and the
+decisions of the last three steps are voted. A majority of decisions that
+the envelope was above the reference clears the bit under trial, and the next
+lower bit is set for trial. DONE rises after the fifth bit, 42 steps after
+the release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - QCK, one step a period
+   * - rst_n
+     - in
+     - asynchronous reset, released synchronously
+   * - dec
+     - in
+     - 1 when the detected envelope is above the reference
+   * - code[4:0]
+     - out
+     - tail DAC code, 16 during reset
+   * - done
+     - out
+     - high from the end of the search until the next reset

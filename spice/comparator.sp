@@ -26,18 +26,34 @@ XMFOLN  VSS   INN   shn   shn   sg13_lv_pmos  w=16u  l=0.5u  ng=4
 * Strobe
 * ----------------------------------------------------------------------------
 * STRB and STRBB are the two switch-gate nodes, 0 V to VCC, so they reach
-* only thick-oxide gates. STRB rising (quench start) pulls pre_n down; STRBB
-* high lifts it through a follower to about 0.8 V and the keeper finishes.
-XMSTRB  pre_n STRB  VSS   VSS   sg13_hv_nmos  w=8u   l=0.45u ng=2
-+       as=2.16p  ad=1.44p  ps=11.2u  pd=7.72u
-XMSTRBB VDD   STRBB pre_n VSS   sg13_hv_nmos  w=4u   l=0.45u ng=1
-+       as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XMKEEP  pre_n pre   VDD   VDD   sg13_lv_pmos  w=0.5u l=0.13u ng=1
+* only thick-oxide gates. They pull down the two sides of a thin-oxide latch
+* on VDD: STRB high (quench) sets evaluation, STRBB high (on-phase) sets
+* precharge. While both are high at the crossings the side already pulled
+* low stays low, so the gates need not be complementary.
+XMSETA  evn   STRB  VSS   VSS   sg13_hv_nmos  w=6u   l=0.45u ng=2
++       as=1.62p  ad=1.08p  ps=9.24u  pd=6.72u
+XMSETB  evp   STRBB VSS   VSS   sg13_hv_nmos  w=6u   l=0.45u ng=2
++       as=1.62p  ad=1.08p  ps=9.24u  pd=6.72u
+XMLDA   evn   evp   VDD   VDD   sg13_lv_pmos  w=0.5u l=0.13u ng=1
 +       as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XMPREN  pre   pre_n VSS   VSS   sg13_lv_nmos  w=4u   l=0.13u ng=2
-+       as=1.02p  ad=0.68p  ps=6.04u  pd=4.68u
-XMPREP  pre   pre_n VDD   VDD   sg13_lv_pmos  w=1u   l=0.13u ng=1
+XMLDB   evp   evn   VDD   VDD   sg13_lv_pmos  w=0.5u l=0.13u ng=1
++       as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
+* clock buffer, pre high while evaluating
+* It is taken from evn, which the thick-oxide device pulls down, because evp
+* rises only through the weak latch load.
+XMCK1N  prea  evn   VSS   VSS   sg13_lv_nmos  w=1u   l=0.13u ng=1
 +       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMCK1P  prea  evn   VDD   VDD   sg13_lv_pmos  w=2u   l=0.13u ng=1
++       as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMCK2N  preb  prea  VSS   VSS   sg13_lv_nmos  w=2u   l=0.13u ng=1
++       as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMCK2P  preb  prea  VDD   VDD   sg13_lv_pmos  w=4u   l=0.13u ng=2
++       as=1.02p  ad=0.68p  ps=6.04u  pd=4.68u
+XMCK3N  pre   preb  VSS   VSS   sg13_lv_nmos  w=6u   l=0.13u ng=2
++       as=1.53p  ad=1.02p  ps=8.04u  pd=4.68u
+XMCK3P  pre   preb  VDD   VDD   sg13_lv_pmos  w=12u  l=0.13u ng=4
++       as=2.04p  ad=2.04p  ps=14.0u  pd=14.0u
 
 * ----------------------------------------------------------------------------
 * Latch, evaluates while pre is high

@@ -13,18 +13,21 @@
 * their mean and drops as much under the detector's two base currents as the
 * replica mean does under its own. The VREF legs set Vos to 70.9 mV, which
 * puts VREP on the VDET peak of a 100 mV burst at OUTP-OUTN.
-XRAP    VCC   REFP  VSS  rppd  w=0.5u  l=19.38u
-XRBP    REFP  VSS   VSS  rppd  w=0.5u  l=172.94u
-XRRP    REFP  VREF  VSS  rppd  w=0.5u  l=127.78u
-XRAN    VCC   REFN  VSS  rppd  w=0.5u  l=19.38u
-XRBN    REFN  VSS   VSS  rppd  w=0.5u  l=172.94u
-XRRN    REFN  VSS   VSS  rppd  w=0.5u  l=127.78u
-XRAM1   VCC   BIAS  VSS  rppd  w=0.5u  l=19.38u
-XRAM2   VCC   BIAS  VSS  rppd  w=0.5u  l=19.38u
-XRBM1   BIAS  VSS   VSS  rppd  w=0.5u  l=172.94u
-XRBM2   BIAS  VSS   VSS  rppd  w=0.5u  l=172.94u
-XRRM1   BIAS  VREF  VSS  rppd  w=0.5u  l=127.78u
-XRRM2   BIAS  VSS   VSS  rppd  w=0.5u  l=127.78u
+XRAP    VCC   REFP  VSS  rppd  w=2u    l=19.38u
+XRBP    REFP  VSS   VSS  rppd  w=2u    l=172.94u
+XRRP    REFP  VREF  VSS  rppd  w=2u    l=130.2u
+XRAN    VCC   REFN  VSS  rppd  w=2u    l=19.38u
+XRBN    REFN  VSS   VSS  rppd  w=2u    l=172.94u
+XRRN    REFN  VSS   VSS  rppd  w=2u    l=130.2u
+XRAM1   VCC   BIAS  VSS  rppd  w=2u    l=19.38u
+XRAM2   VCC   BIAS  VSS  rppd  w=2u    l=19.38u
+XRBM1   BIAS  VSS   VSS  rppd  w=2u    l=172.94u
+XRBM2   BIAS  VSS   VSS  rppd  w=2u    l=172.94u
+XRRM1   BIAS  VREF  VSS  rppd  w=2u    l=130.2u
+XRRM2   BIAS  VSS   VSS  rppd  w=2u    l=130.2u
+
+* The divider units are 2 um wide: at 0.5 um the bases and their 450 fF
+* coupling capacitors charged through BIAS in about 9 ns after power-up.
 
 * bias filters
 XCBP    REFP  VSS  cap_cmim  w=8u  l=8u

@@ -25,95 +25,54 @@ XMSWB VCC  GSB  ND  VSS sg13_hv_nmos w=320u l=0.45u ng=32 as=63.8e-12 ad=60.8e-1
 XRGS  SWG  GS   VSS rppd w=2u l=0.7u
 XRGSB SWGB GSB  VSS rppd w=2u l=0.7u
 
-* base current, 16 units
-XMB1   ND   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMB2   ND   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMB3   ND   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMB4   ND   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMB5   ND   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMB6   ND   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMB7   ND   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMB8   ND   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMB9   ND   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMB10  ND   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMB11  ND   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMB12  ND   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMB13  ND   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMB14  ND   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMB15  ND   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMB16  ND   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+* base current, sixteen units' worth in one device, since it is not trimmed
+XMB    ND   NG   VSS VSS sg13_hv_nmos w=432u l=0.5u ng=32 as=114.5e-12 ad=82.1e-12 ps=665u pd=444u
 
-* bit 4, 16 units behind their own switches
-XMU4_1  U4_1  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS4_1  ND   CODE4 U4_1  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_2  U4_2  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS4_2  ND   CODE4 U4_2  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_3  U4_3  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS4_3  ND   CODE4 U4_3  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_4  U4_4  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS4_4  ND   CODE4 U4_4  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_5  U4_5  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS4_5  ND   CODE4 U4_5  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_6  U4_6  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS4_6  ND   CODE4 U4_6  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_7  U4_7  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS4_7  ND   CODE4 U4_7  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_8  U4_8  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS4_8  ND   CODE4 U4_8  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_9  U4_9  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS4_9  ND   CODE4 U4_9  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_10 U4_10 NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS4_10 ND   CODE4 U4_10 VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_11 U4_11 NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS4_11 ND   CODE4 U4_11 VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_12 U4_12 NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS4_12 ND   CODE4 U4_12 VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_13 U4_13 NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS4_13 ND   CODE4 U4_13 VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_14 U4_14 NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS4_14 ND   CODE4 U4_14 VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_15 U4_15 NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS4_15 ND   CODE4 U4_15 VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU4_16 U4_16 NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS4_16 ND   CODE4 U4_16 VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
+* bit 4, 16 units behind one switch
+XMU4_1  B4   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU4_2  B4   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU4_3  B4   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU4_4  B4   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU4_5  B4   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU4_6  B4   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU4_7  B4   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU4_8  B4   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU4_9  B4   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU4_10 B4   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU4_11 B4   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU4_12 B4   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU4_13 B4   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU4_14 B4   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU4_15 B4   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU4_16 B4   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMS4    ND   CODE4 B4   VSS sg13_hv_nmos w=480u l=0.45u ng=32 as=9.12e-11 ad=1.63e-10 ps=492.2u pd=981.8u
 
-* bit 3, 8 units behind their own switches
-XMU3_1  U3_1  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS3_1  ND   CODE3 U3_1  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU3_2  U3_2  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS3_2  ND   CODE3 U3_2  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU3_3  U3_3  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS3_3  ND   CODE3 U3_3  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU3_4  U3_4  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS3_4  ND   CODE3 U3_4  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU3_5  U3_5  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS3_5  ND   CODE3 U3_5  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU3_6  U3_6  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS3_6  ND   CODE3 U3_6  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU3_7  U3_7  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS3_7  ND   CODE3 U3_7  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU3_8  U3_8  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS3_8  ND   CODE3 U3_8  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
+* bit 3, 8 units behind one switch
+XMU3_1  B3   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU3_2  B3   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU3_3  B3   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU3_4  B3   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU3_5  B3   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU3_6  B3   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU3_7  B3   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU3_8  B3   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMS3    ND   CODE3 B3   VSS sg13_hv_nmos w=240u l=0.45u ng=16 as=4.56e-11 ad=8.16e-11 ps=246.1u pd=490.9u
 
-* bit 2, 4 units behind their own switches
-XMU2_1  U2_1  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS2_1  ND   CODE2 U2_1  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU2_2  U2_2  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS2_2  ND   CODE2 U2_2  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU2_3  U2_3  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS2_3  ND   CODE2 U2_3  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU2_4  U2_4  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS2_4  ND   CODE2 U2_4  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
+* bit 2, 4 units behind one switch
+XMU2_1  B2   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU2_2  B2   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU2_3  B2   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU2_4  B2   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMS2    ND   CODE2 B2   VSS sg13_hv_nmos w=120u l=0.45u ng=8 as=2.28e-11 ad=4.08e-11 ps=123u pd=245.4u
 
-* bit 1, 2 units behind their own switches
-XMU1_1  U1_1  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS1_1  ND   CODE1 U1_1  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
-XMU1_2  U1_2  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS1_2  ND   CODE1 U1_2  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
+* bit 1, 2 units behind one switch
+XMU1_1  B1   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMU1_2  B1   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMS1    ND   CODE1 B1   VSS sg13_hv_nmos w=60u l=0.45u ng=4 as=1.14e-11 ad=2.04e-11 ps=61.52u pd=122.7u
 
-* bit 0, one unit behind its own switch
-XMU0_1  U0_1  NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
-XMS0_1  ND   CODE0 U0_1  VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=10.2e-12 ps=30.76u pd=61.36u
+* bit 0, 1 unit behind one switch
+XMU0_1  B0   NG   VSS VSS sg13_hv_nmos w=27u l=0.5u ng=2 as=7.16e-12 ad=5.13e-12 ps=41.56u pd=27.76u
+XMS0    ND   CODE0 B0   VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=1.02e-11 ps=30.76u pd=61.36u
 
 * estimated wire loads
 XWND  ND   VSS cparasitic c=30f

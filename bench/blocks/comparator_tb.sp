@@ -16,7 +16,7 @@ VDD    vdd   0  {vdd_logic}
 * Falling mid-levels at 0.81 ns plus whole nanoseconds.
 VSTRB  strbs 0  pulse({vdd} 0 0.2n 100p 225p 337p 1n)
 RSTRB  strbs strb 200
-VSTRBB strbbs 0 pulse(0 {vdd} 0.2n 100p 225p 337p 1n)
+VSTRBB strbbs 0 pulse(0 {vdd} 0.0n 100p 225p 537p 1n)
 RSTRBB strbbs strbb 200
 
 * ----------------------------------------------------------------------------

@@ -32,7 +32,9 @@ proc ::measure::read_table {path} {
     if {$width < 2} {
         error "measure: $path has no column names"
     }
-    set columns [lrepeat $width {}]
+    for {set i 0} {$i < $width} {incr i} {
+        set column($i) {}
+    }
 
     set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set row 1
@@ -42,18 +44,21 @@ proc ::measure::read_table {path} {
         if {[llength $fields] != $width} {
             error "measure: $path row $row has [llength $fields] fields, not $width"
         }
-        for {set i 0} {$i < $width} {incr i} {
-            set value [lindex $fields $i]
-            if {![regexp $number $value]} {
+        set i 0
+        foreach value $fields {
+            if {![string is double -strict $value] || ![regexp $number $value]} {
                 error "measure: $path row $row field [expr {$i + 1}] is not a number: $value"
             }
-            lset columns $i [linsert [lindex $columns $i] end $value]
+            lappend column($i) $value
+            incr i
         }
     }
 
     set table [dict create]
-    foreach name $names column $columns {
-        dict set table $name $column
+    set i 0
+    foreach name $names {
+        dict set table $name $column($i)
+        incr i
     }
     return $table
 }
