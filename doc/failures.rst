@@ -100,12 +100,35 @@ still failing and are listed in signoff/pending where a figure shows them.
    that trip at mid-supply the hold latch saw both inputs set and could end
    either way. The inverters in front of it now trip near 0.4 V.
 
-3.6 Present design and what is open
+3.6 Strobe receiver against overlapping switch gates
+   A follower and keeper receiver worked with complementary strobes in the
+   comparator bench, but in the receiver the two switch gates are both high
+   for about 170 ps at each crossing, the keeper never restored the clock
+   and the comparator stopped precharging. A thin-oxide latch on VDD pulled
+   down by the two switch gates through thick-oxide devices replaced it, and
+   the clock is taken from its side that the thick-oxide device drives.
+
+3.7 Present design and what is open
    pMOS followers lift the detector level by about 0.5 V into an nMOS
-   StrongARM, clocked from both switch-gate nodes. It makes no wrong decision
-   at +/-1 mV and flips once on a slow ramp at tt and ff_cold, but it decides
-   in 750 ps at tt (comparator bench) and not at all at ss_cold and ss_hot.
-   The logic therefore samples a decision one period after its strobe. Open.
+   StrongARM. It makes no wrong decision from 1 to 20 mV and flips once on a
+   slow ramp at tt and ff_cold, but it takes 670 ps at tt (comparator bench)
+   and makes one or two wrong decisions at ss_cold and ss_hot. The logic
+   therefore samples a decision one period after its strobe. Open.
+
+5. Benches
+==========
+
+5.1 Two rising edges per clock edge in the logic
+   The adc_bridge that carries QCK into the logic had a band between its two
+   thresholds, so each edge passed through an unknown state, and Verilog
+   counts 0 to X and X to 1 as two rising edges. The search ran at twice the
+   rate and ended after three bits. The bridges now have one threshold.
+
+5.2 Detector bias at start-up
+   The detector bases and their 450 fF coupling capacitors charged through
+   the bias dividers in about 9 ns, so VDET was still 50 mV below its rest
+   level when the search began, and every decision read low. The divider
+   units are four times wider.
 
 4. Output path
 ==============

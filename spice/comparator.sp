@@ -2,20 +2,22 @@
 * comparator.sp   level-shifted StrongARM latch with SR hold
 * ============================================================================
 
-.subckt comparator INP INN STRB STRBB DEC VDD VSS
+.subckt comparator INP INN STRB STRBB DEC VCC VDD VSS
 
 * ----------------------------------------------------------------------------
 * Level shift
 * ----------------------------------------------------------------------------
-* pMOS followers lift the 0.35 to 0.48 V detector level by about 0.5 V, so an
+* pMOS followers lift the 0.35 to 0.6 V detector level by about 0.5 V, so an
 * nMOS latch with its full gate drive can resolve within the quench half
-* period. 16 x 0.5 um each gives 0.8 mV sigma for the pair.
-XMBIAS  pbias pbias VDD   VDD   sg13_lv_pmos  w=4u   l=0.5u  ng=1
+* period. They run from VCC: from VDD their current sources ran out of
+* headroom once the detector peaked near 0.6 V. 16 x 0.5 um each gives 0.8 mV
+* sigma for the pair.
+XMBIAS  pbias pbias VCC   VCC   sg13_lv_pmos  w=4u   l=0.5u  ng=1
 +       as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XRBIAS  pbias VSS   VSS   rppd          w=0.5u l=20u
-XMSRCP  shp   pbias VDD   VDD   sg13_lv_pmos  w=4u   l=0.5u  ng=1
+XRBIAS  pbias VSS   VSS   rppd          w=0.5u l=26u
+XMSRCP  shp   pbias VCC   VCC   sg13_lv_pmos  w=4u   l=0.5u  ng=1
 +       as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XMSRCN  shn   pbias VDD   VDD   sg13_lv_pmos  w=4u   l=0.5u  ng=1
+XMSRCN  shn   pbias VCC   VCC   sg13_lv_pmos  w=4u   l=0.5u  ng=1
 +       as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 XMFOLP  VSS   INP   shp   shp   sg13_lv_pmos  w=16u  l=0.5u  ng=4
 +       as=2.72p  ad=2.72p  ps=21.4u  pd=21.4u

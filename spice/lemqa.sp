@@ -32,6 +32,6 @@ xquench QCKP QCKN swg swgb QCK VCC VDD VSS quench_limiter
 * ----------------------------------------------------------------------------
 xbuffer tp tn OUTP OUTN VCC VSS output_buffer
 xdetect OUTP OUTN VREF vdet vrep VCC VSS envelope_detector
-xcompare vdet vrep swgb swg DEC VDD VSS comparator
+xcompare vdet vrep swgb swg DEC VCC VDD VSS comparator
 
 .ends lemqa

@@ -7,6 +7,7 @@ comparator block testbench
 * Supplies
 * ----------------------------------------------------------------------------
 VDD    vdd   0  {vdd_logic}
+VCC    vcc   0  {vdd}
 
 * ----------------------------------------------------------------------------
 * Strobe, 1 GHz on the VCC level from 200 ohm
@@ -20,19 +21,19 @@ VSTRBB strbbs 0 pulse(0 {vdd} 0.0n 100p 225p 537p 1n)
 RSTRBB strbbs strbb 200
 
 * ----------------------------------------------------------------------------
-* Inputs, common mode 0.4 V from 300 ohm and 10 fF
+* Inputs, common mode 0.5 V from 300 ohm and 10 fF
 * ----------------------------------------------------------------------------
 * The difference steps 300 ps after each falling strobe: -20 mV for the first
 * decision, then +1, -1, +2, -2, +5, -5, +20, -20 mV. From 10 ns it ramps from
 * -5 to +5 mV over 40 periods for the offset.
-VINP   inps  0  pwl(0 0.390  1.05n 0.390  1.06n 0.4005  2.05n 0.4005  2.06n 0.3995
-+                 3.05n 0.3995  3.06n 0.401  4.05n 0.401  4.06n 0.399  5.05n 0.399  5.06n 0.4025
-+                 6.05n 0.4025  6.06n 0.3975  7.05n 0.3975  7.06n 0.410  8.05n 0.410  8.06n 0.390
-+                 9.05n 0.390  9.06n 0.3975  10n 0.3975  50n 0.4025)
-VINN   inns  0  pwl(0 0.410  1.05n 0.410  1.06n 0.3995  2.05n 0.3995  2.06n 0.4005
-+                 3.05n 0.4005  3.06n 0.399  4.05n 0.399  4.06n 0.401  5.05n 0.401  5.06n 0.3975
-+                 6.05n 0.3975  6.06n 0.4025  7.05n 0.4025  7.06n 0.390  8.05n 0.390  8.06n 0.410
-+                 9.05n 0.410  9.06n 0.4025  10n 0.4025  50n 0.3975)
+VINP   inps  0  pwl(0 0.490  1.05n 0.490  1.06n 0.5005  2.05n 0.5005  2.06n 0.4995
++                 3.05n 0.4995  3.06n 0.501  4.05n 0.501  4.06n 0.499  5.05n 0.499  5.06n 0.5025
++                 6.05n 0.5025  6.06n 0.4975  7.05n 0.4975  7.06n 0.510  8.05n 0.510  8.06n 0.490
++                 9.05n 0.490  9.06n 0.4975  10n 0.4975  50n 0.5025)
+VINN   inns  0  pwl(0 0.510  1.05n 0.510  1.06n 0.4995  2.05n 0.4995  2.06n 0.5005
++                 3.05n 0.5005  3.06n 0.499  4.05n 0.499  4.06n 0.501  5.05n 0.501  5.06n 0.4975
++                 6.05n 0.4975  6.06n 0.5025  7.05n 0.5025  7.06n 0.490  8.05n 0.490  8.06n 0.510
++                 9.05n 0.510  9.06n 0.5025  10n 0.5025  50n 0.4975)
 RINP   inps  inp  300
 RINN   inns  inn  300
 CINP   inp   0    10f
@@ -41,7 +42,7 @@ CINN   inn   0    10f
 * ----------------------------------------------------------------------------
 * Device under test and load
 * ----------------------------------------------------------------------------
-XDUT   inp inn strb strbb dec vdd 0 comparator
+XDUT   inp inn strb strbb dec vcc vdd 0 comparator
 CDEC   dec   0    10f
 
 .option method=gear reltol=1e-4
