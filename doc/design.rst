@@ -134,7 +134,7 @@ at tt unless a corner is named.
        over corners; no toggling at 2 GHz.
    * - output_buffer
      - npn13G2 (Nx = 4) followers at 1.5 mA a side with 445 ohm rppd sinks and
-       60 ohm base resistors.
+       60 ohm base resistors; 3.0 mA against the 2.0 mA of the plan.
      - ``bench/blocks/output_tb.sp``: -0.87 dB at 60 GHz into the detector and
        20 fF, 18.4 fF input capacitance per side.
    * - envelope_detector
@@ -142,30 +142,39 @@ at tt unless a corner is named.
        coupling, 200 uA per pair, 300 ohm and 10 fF filters, replica offset
        from two identical rppd dividers on VREF.
      - Same bench: 3.64 mV per dB at 100 mV, VDET peak minus VREP of
-       -0.24 mV at 100 mV (0.07 dB).
+       -0.31 mV at 100 mV (0.09 dB), replica offset 71.0 mV.
    * - comparator
-     - pMOS followers lifting the detector level by about 0.5 V, an nMOS
-       StrongARM clocked from both switch-gate nodes through a thick-oxide
-       receiver, skewed inverters and a NOR hold latch.
-     - ``bench/blocks/comparator_tb.sp``: no wrong decision from 1 to 20 mV,
-       decision in 752 ps, 0.39 mA from VDD, 0.31 mV offset on a slow ramp;
-       ff_cold 527 ps; no decision at ss_cold and ss_hot.
+     - pMOS followers on VCC lifting the detector level by about 0.5 V, an
+       nMOS StrongARM on VDD clocked from a thin-oxide latch that the two
+       switch-gate nodes pull down through thick-oxide devices, skewed
+       inverters and a NOR hold latch.
+     - ``bench/blocks/comparator_tb.sp`` at 0.5 V common mode: no wrong
+       decision from 1 to 20 mV, decision within 668 ps, 0.37 mA from VDD,
+       0.06 mV offset on a slow ramp; ff_cold 475 ps; two wrong decisions at
+       ss_cold and one at ss_hot.
 
 4. Timing of one quench period
 ==============================
 
-At tt the switch gate rises 0.35 ns after a whole nanosecond of the bench's
-quench clock and falls at 0.09 ns. The tail current follows about 195 ps
-after the rising gate, because the switch needs about 1 V of gate, and
-falls about 25 ps before the falling gate crosses mid-swing. The envelope
-maximum at OUTP-OUTN comes just before the tail falls. The benches change
-their input level 0.2 ns after the whole nanosecond, inside the quench.
+In the proof run at tt (schematic, ``signoff run signoff/lemqa.toml``) SWG
+crosses 0.75 V rising 0.35 ns after a whole nanosecond of the bench's quench
+clock and falling at 0.09 ns. The tail current, taken from the drops across
+the eight degeneration resistors, rises about 190 ps after SWG, because the
+switch needs about 1 V of gate, and falls about 30 ps before it. The envelope
+maximum at OUTP-OUTN comes as the tail falls, near 0.03 ns. The benches
+change their input level 0.2 ns after the whole nanosecond, inside the
+quench.
 
-The comparator is strobed by the rising SWGB (the falling SWG) and decides
-in about 0.75 ns. The logic samples DEC at the rising QCK, which comes with
-the next rising switch gate, so each sample is the decision of the strobe
-before the previous one. The logic counts the periods of a bit so that the
-three samples of a bit are taken after the DAC has settled.
+In the design-time run ``signoff sim bench/blocks/top.toml top_debug
+--corner tt`` (the first 30 ns of the main bench), SWG crosses 0.6 V at
+0.34 ns and 0.13 ns and SWGB at 0.96 ns and 0.50 ns, so the two gates are
+both high for about 170 ps at each crossing.
+
+The comparator starts to evaluate as SWGB rises and takes about 0.7 ns to
+settle DEC. The logic samples DEC at the rising QCK, which comes with the
+next rising SWG, so each sample is the decision of the strobe before the
+previous on-phase. Within a bit the logic lets five steps pass before it
+votes, so the three votes of a bit are all taken after the DAC has settled.
 
 5. Calibration logic
 ====================

@@ -152,3 +152,24 @@ still failing and are listed in signoff/pending where a figure shows them.
    Taking the detector bias from the middle of a long chain between the two
    replica bases shifted it about 20 mV under base current. The bias is now
    copies of the same divider units in parallel.
+
+6. Receiver at tt
+=================
+
+6.1 Regeneration larger than the kick allows
+   With the seed 10 dB below the source voltage, about 40 dB of regeneration
+   is needed for the 30 dB gain. The switch-gate resistor was cut from about
+   295 ohm to 100 ohm (1.4), which lengthened the tail's on-window from about
+   350 ps to 510 ps, and code 16 then gives 45 dB at -50 dBm (openloop bench,
+   tt). At that regeneration the quench kick alone grows to 134 mV with no
+   input (main bench, tt), so every level from -56 to -24 dBm comes out
+   between 215 and 292 mV and the receiver is saturated, not linear. Open:
+   the seed, the kick and the length of the on-window have to be brought
+   back into the budget of the plan before the level rows can be met.
+
+6.2 Strobe ahead of the envelope maximum
+   The comparator starts to evaluate as SWGB rises, about 75 ps before the
+   envelope maximum, because the limiter's switch gates overlap by about
+   170 ps at each crossing. The detector then reads the envelope low, and
+   the search settles at code 20 with 243 mV at -50 dBm (47.7 dB) instead of
+   near 31.6 mV. Open.
