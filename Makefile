@@ -19,7 +19,7 @@ BUILT := build/rtl/lemqa_cal.vvp \
          build/stimulus/fast_rf.inc \
          build/probes/vce_save.inc
 
-.PHONY: all test check-measure signoff bench plots clean
+.PHONY: all test check-measure signoff bench plots clean check-logic-timing
 
 all: $(BUILT)
 
@@ -63,3 +63,13 @@ plots: all
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Quick timing of the logic before the flow exists (not part of the sign-off)
+# -----------------------------------------------------------------------------
+
+check-logic-timing:
+	@mkdir -p build/check
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib build/check/slow.lib
+	TMPDIR=/tmp yosys -q -s rtl/check/lemqa_cal_slow.ys
+	sta -no_splash -exit rtl/check/lemqa_cal_slow.tcl

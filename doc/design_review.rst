@@ -118,10 +118,13 @@ with the state of the design that answers them.
        window lowers it further, so the calibrated gain falls toward 11 to
        15 dB at the band edges.
      - gain over the band
-     - Open. Gain and phase are to be measured at 57, 60 and 64 GHz under the
-       same limits, and a switched cap_cmim tuning bank is to be added to the
-       tank. Listed in signoff/pending.
-     - none yet
+     - Holds. At code 8 and tt the gain at -50 dBm is 31.8 dB at 60 GHz,
+       21.4 dB at 57 GHz and 15.8 dB at 64 GHz. Open: gain and phase are to
+       be measured at 57, 60 and 64 GHz under the same limits, and a switched
+       cap_cmim tuning bank is to be added to the tank. Listed in
+       signoff/pending.
+     - ``signoff sim bench/blocks/top.toml band_edges --corner tt --samples 0
+       --at frf=57g,60g,64g`` (schematic)
    * - S2
      - The linearity row on the model cannot see a kick that mismatch makes
        larger: a kick of 6 % of the -50 dBm seed passes the phase row but
@@ -137,7 +140,12 @@ with the state of the design that answers them.
        corner, while the fast bench through d_cosim has no gate delay and
        passes.
      - calibration at 2 GHz
-     - Open. A divide-by-two of the quench clock for the logic, with six
-       logic cycles per bit, is the proposed fix; it changes the
-       architecture and needs its own review. Listed in signoff/pending.
-     - none yet
+     - Holds, and goes further: the logic synthesised onto the slow library
+       and timed without placement has a worst slack of -1.27 ns at 0.5 ns
+       and already -0.77 ns at 1 ns. Open: a divide-by-two of the quench
+       clock for the logic, with six logic cycles per bit, and a shallower
+       search (a one-hot bit pointer in place of the indexed bit) are the
+       proposed fixes; the clock change alters the architecture and needs its
+       own review. Listed in signoff/pending.
+     - ``make check-logic-timing`` (Yosys and OpenSTA, slow library at
+       1.08 V and 125 C, 5 % late derate, ideal clock)

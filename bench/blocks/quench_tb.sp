@@ -89,12 +89,12 @@ foreach run 1 2 3
 
   * last whole period, from one rising midpoint to the next
   meas tran ra when itail=i50 rise=1 td=$&t0
-  meas tran fa when itail=i50 fall=1 td=ra
-  meas tran rb when itail=i50 rise=1 td=fa
+  meas tran fa when itail=i50 fall=1 td=$&ra
+  meas tran rb when itail=i50 rise=1 td=$&fa
   meas tran r20 when itail=i20 rise=1 td=$&t0
-  meas tran r80 when itail=i80 rise=1 td=r20
-  meas tran f80 when itail=i80 fall=1 td=r80
-  meas tran f20 when itail=i20 fall=1 td=f80
+  meas tran r80 when itail=i80 rise=1 td=$&r20
+  meas tran f80 when itail=i80 fall=1 td=$&r80
+  meas tran f20 when itail=i20 fall=1 td=$&f80
   let tail_rise_ps = (r80 - r20)*1e12
   let tail_fall_ps = (f20 - f80)*1e12
   let tail_duty_pct = 100*(fa - ra)/(rb - ra)
@@ -104,8 +104,8 @@ foreach run 1 2 3
   * third period, to see that the start-up is over
   let t3 = 2*per
   meas tran r3 when itail=i50 rise=1 td=$&t3
-  meas tran f3 when itail=i50 fall=1 td=r3
-  meas tran rr3 when itail=i50 rise=1 td=f3
+  meas tran f3 when itail=i50 fall=1 td=$&r3
+  meas tran rr3 when itail=i50 rise=1 td=$&f3
   let tail_duty_p3_pct = 100*(f3 - r3)/(rr3 - r3)
   let t3e = 3*per
   meas tran ion3 max itail from=$&t3 to=$&t3e
@@ -120,16 +120,16 @@ foreach run 1 2 3
   meas tran nd_max_v max v(xdac.nd) from=$&t0 to=$&tstop
   let g50 = 0.5*(swg_high_v + swg_low_v)
   meas tran ga when vswg=g50 rise=1 td=$&t0
-  meas tran gb when vswg=g50 fall=1 td=ga
-  meas tran gc when vswg=g50 rise=1 td=gb
+  meas tran gb when vswg=g50 fall=1 td=$&ga
+  meas tran gc when vswg=g50 rise=1 td=$&gb
   let swg_duty_pct = 100*(gb - ga)/(gc - ga)
 
   * QCK against the rising switch gate
   meas tran qck_high_v max vqck from=$&t0 to=$&tstop
   let q50 = 0.5*qck_high_v
   meas tran qa when vqck=q50 rise=1 td=$&t0
-  meas tran qb when vqck=q50 fall=1 td=qa
-  meas tran qc when vqck=q50 rise=1 td=qb
+  meas tran qb when vqck=q50 fall=1 td=$&qa
+  meas tran qc when vqck=q50 rise=1 td=$&qb
   let qck_duty_pct = 100*(qb - qa)/(qc - qa)
   let dq = qa - ga
   if dq > per/2

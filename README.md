@@ -103,7 +103,21 @@ in parallel on eight cores, so they are close to the CPU time of each run.
 
 The main bench is over its 8-minute budget by up to 1.4 minutes. A whole
 `signoff run` took 18.4 minutes of wall time and 133 minutes of CPU time on
-eight cores; CI_WALL
+eight cores. A clean-clone run of `.ci/run` with an empty HOME took 1106 s
+(18.4 minutes) of wall time, almost all of it the sign-off run; the plan
+aims CI at 35 minutes.
+
+## Design-time runs
+
+These runs are not part of the sign-off; their figures are in
+`doc/design_review.rst`.
+
+| command | what it shows |
+|---|---|
+| `signoff sim bench/blocks/top.toml band_edges --corner tt --samples 0 --at frf=57g,60g,64g` | gain at a fixed code at the band edges |
+| `signoff sim bench/blocks/top.toml top_debug --corner tt --samples 0` | the first 30 ns of the main bench with the logic's nets |
+| `make check-logic-timing` | slack of the unplaced logic on the slow library at 1 and 2 GHz |
+| `signoff sim bench/blocks/NAME.toml BENCH --corner CORNER` | the block benches of `bench/blocks/` |
 
 ## Layout of the repository
 
