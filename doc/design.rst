@@ -104,16 +104,17 @@ at tt unless a corner is named.
        resistor; 8.8 x 8.8 um cap_cmim feedback capacitors; bases at 0.86 VCC
        through 2 kohm; a 9 x 9 um cap_cmim across the tank that keeps the
        saturated swing, and so the collector-emitter voltage, low.
-     - ``bench/blocks/core_tb.sp``: code 16 gives 31.8 dB over 1 mV at the
-       tank, residue 43.0 dB below the peak, worst HBT 1.27 V (1.35 V at
-       ff_cold).
+     - ``bench/blocks/core_tb.sp`` with bench-driven switch gates: code 16
+       gives 37.6 dB over 1 mV at the tank (13.1 dB at code 0, 50.5 dB at
+       code 31), regeneration 48.1 dB, residue 47.6 dB below the peak, worst
+       HBT 1.33 V.
    * - injection_balun
      - npn13G2 (Nx = 2) differential pair with a 250 ohm rppd tail, 1.0 mA,
        sg13_lv_nmos 16/0.13 um common gates at VCC, 49 ohm rppd input
        termination and 216 fF coupling.
-     - Same bench: seed 9.9 dB below the source voltage; input impedance
-       48 - j10 ohm; reverse isolation about 70 dB (separate runs of the core
-       helper bench).
+     - Same bench: seed 10.6 dB below the source voltage. Input impedance
+       48 - j10 ohm and reverse isolation about 70 dB were seen in separate
+       runs of an earlier cut and were not repeated.
    * - tail_dac
      - IREF mirrored eight times into a 148/0.5 um sg13_hv_nmos reference;
        sixteen units' worth of base current in one device; 31 units of
@@ -121,17 +122,21 @@ at tt unless a corner is named.
        unit; a 320 um steering pair behind about 100 ohm of gate resistance.
      - ``bench/blocks/core_startup.sp``: 3.30 mA at code 16 with the tail
        node at 0.3 V, settled to 1 % 6.6 ns after a 2 ns supply ramp
-       (8.1 ns at ss_cold); IREF pin 0.88 V.
+       (8.1 ns at ss_cold); IREF pin 0.88 V. In the core bench: LSB 102 uA,
+       DAC settling 0.42 ns, tail edge 75 ps, 353 fF seen at SWG.
    * - tank
      - 18 pH per half with 0.452 ohm in series, Q = 15 at 60 GHz.
-     - Oscillation at 59.8 GHz in the core bench.
+     - Oscillation at 59.8 GHz in the core bench of an earlier cut (not
+       repeated).
    * - quench_limiter
      - AC-coupled input, two npn13G2 CML stages at about 220 uA, a DC-coupled
        current-mirror converter on VDD, thin-oxide pre-drivers and a
        thick-oxide final inverter on VCC for each switch gate; QCK buffered
        from the SWG chain.
      - ``bench/blocks/quench_tb.sp``: tail duty 49.9 % at tt and 41 to 57 %
-       over corners; no toggling at 2 GHz.
+       over corners in an earlier run of the bench; run again on this
+       commit at tt it gives no figure, because its 2 GHz part finds no
+       edge (the limiter does not toggle at 2 GHz).
    * - output_buffer
      - npn13G2 (Nx = 4) followers at 1.5 mA a side with 445 ohm rppd sinks and
        60 ohm base resistors; 3.0 mA against the 2.0 mA of the plan.

@@ -86,7 +86,8 @@ Run the tests and the sign-off, as CI does:
 `make test` runs the measurement tests, then `signoff run` on each
 configuration in `signoff/`, prints `signoff/pending` and ends with a line
 `N passed, N failed`. `.ci/run` installs the Debian packages it uses and calls
-`make test`.
+`make test`. `make plots` redraws the plot of this page from the last proof
+run at tt and needs gnuplot (Debian's gnuplot-nox).
 
 ## Run times
 
