@@ -104,9 +104,10 @@ in parallel on eight cores, so they are close to the CPU time of each run.
 
 The main bench is over its 8-minute budget by up to 1.4 minutes. A whole
 `signoff run` took 18.4 minutes of wall time and 133 minutes of CPU time on
-eight cores. A clean-clone run of `.ci/run` with an empty HOME took 1106 s
-(18.4 minutes) of wall time, almost all of it the sign-off run; the plan
-aims CI at 35 minutes.
+eight cores. Two clean-clone runs of `.ci/run` with an empty HOME, on commits that differ
+only in documents, took 1106 s and 1549 s (18.4 and 25.8 minutes) of wall
+time, almost all of it the sign-off run; in the slower one two mismatch runs
+of the main bench took over 12 minutes each. The plan aims CI at 35 minutes.
 
 ## Design-time runs
 
