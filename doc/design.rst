@@ -133,10 +133,11 @@ at tt unless a corner is named.
        current-mirror converter on VDD, thin-oxide pre-drivers and a
        thick-oxide final inverter on VCC for each switch gate; QCK buffered
        from the SWG chain.
-     - ``bench/blocks/quench_tb.sp``: tail duty 49.9 % at tt and 41 to 57 %
-       over corners in an earlier run of the bench; run again on this
-       commit at tt it gives no figure, because its 2 GHz part finds no
-       edge (the limiter does not toggle at 2 GHz).
+     - ``bench/blocks/quench_tb.sp`` at tt, with the tail node held at
+       0.3 V: tail duty 53.8 %, tail edges 139 ps rising and 170 ps falling
+       (20-80 %), SWG 0.29 to 1.54 V at 65 % duty, QCK 47 ps ahead of SWG,
+       1.55 mA from VCC and 1.39 mA from VDD. The other corners were not run
+       on this commit. The limiter does not toggle at 2 GHz (fast bench).
    * - output_buffer
      - npn13G2 (Nx = 4) followers at 1.5 mA a side with 445 ohm rppd sinks and
        60 ohm base resistors; 3.0 mA against the 2.0 mA of the plan.
@@ -171,7 +172,8 @@ change their input level 0.2 ns after the whole nanosecond, inside the
 quench.
 
 In the design-time run ``signoff sim bench/blocks/top.toml top_debug
---corner tt`` (the first 30 ns of the main bench), SWG crosses 0.6 V at
+--corner tt`` (the first 30 ns of the main bench), made before the last
+change to the comparator and not repeated since, SWG crosses 0.6 V at
 0.34 ns and 0.13 ns and SWGB at 0.96 ns and 0.50 ns, so the two gates are
 both high for about 170 ps at each crossing.
 

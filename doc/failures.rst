@@ -35,7 +35,8 @@ still failing and are listed in signoff/pending where a figure shows them.
    A 295 ohm gate resistor on the 320 um steering switch delayed the tail by
    about 290 ps after the gate edge, because the switch needs about 1 V of
    gate in triode. The resistor is now about 100 ohm. The tail edge is then
-   40 ps (proof bench, tt), faster than the 70 to 100 ps of the plan. Open.
+   47.7 ps (proof bench, tt, from the degeneration drops), faster than the 70
+   to 100 ps of the plan. Open.
 
 1.5 Corner spread wider than the trim range
    At code 31 ss_hot gives only 0.4 dB over 1 mV and ss_cold 21.9 dB (core
@@ -124,7 +125,7 @@ still failing and are listed in signoff/pending where a figure shows them.
    counts 0 to X and X to 1 as two rising edges. The search ran at twice the
    rate and ended after three bits. The bridges now have one threshold.
 
-5.2 Detector bias at start-up
+5.2 Detector bias at start-up (receiver)
    The detector bases and their 450 fF coupling capacitors charged through
    the bias dividers in about 9 ns, so VDET was still 50 mV below its rest
    level when the search began, and every decision read low. The divider
@@ -161,9 +162,10 @@ still failing and are listed in signoff/pending where a figure shows them.
    is needed for the 30 dB gain. The switch-gate resistor was cut from about
    295 ohm to 100 ohm (1.4), which lengthened the tail's on-window from about
    350 ps to 510 ps, and code 16 then gives 45 dB at -50 dBm (openloop bench,
-   tt). At that regeneration the quench kick alone grows to 134 mV with no
-   input (main bench, tt), so every level from -56 to -24 dBm comes out
-   between 215 and 292 mV and the receiver is saturated, not linear. Open:
+   tt). At that regeneration the quench kick alone grows nearly to full size with
+   no input: in the main bench at tt the kick sample is only 5.2 dB below the
+   -50 dBm sample (kick_db), the gain at -50 dBm is 47.7 dB and the step
+   error 5.36 dB, so the receiver is saturated, not linear. Open:
    the seed, the kick and the length of the on-window have to be brought
    back into the budget of the plan before the level rows can be met.
 
@@ -173,3 +175,17 @@ still failing and are listed in signoff/pending where a figure shows them.
    170 ps at each crossing. The detector then reads the envelope low, and
    the search settles at code 20 with 243 mV at -50 dBm (47.7 dB) instead of
    near 31.6 mV. Open.
+
+6.3 Main bench over its time limit
+   The first main run stopped at the 20-minute limit. XSPICE cuts the
+   truncation tolerance to 1 once A devices are present, and the 47 DAC units
+   and 31 unit switches were separate PSP instances. The logic benches set
+   xtrtol back to 7 (the 0.5 ps step limit still holds the carrier; the main
+   figures moved by 0.1 dB), and each DAC bit has one switch. A run now takes
+   8 to 9.4 minutes, still over the 8 minutes of the plan. Open.
+
+6.4 Measurement that took minutes
+   The first table reader built each column with lset on a growing list,
+   which copies the list every row, and the fast bench's post-processing ran
+   for over 7 minutes. The columns are now built with lappend and the same
+   read takes 1.5 s.

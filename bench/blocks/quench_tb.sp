@@ -51,8 +51,9 @@ CQCK   qck   0 20f
 save v(swg) v(swgb) v(qck) i(VTAIL) i(VCCQ) i(VDDQ) v(xdac.nd) v(iref)
 + v(xdut.o1p) v(xdut.o1n) v(xdut.e1) v(xdut.o2p) v(xdut.o2n) v(xdut.e2)
 
-* plain: IREF alone; main: mirror gate preset; fast: preset, 2 GHz clock
-foreach run 1 2 3
+* plain: IREF alone; main: mirror gate preset. The 2 GHz case is left to the
+* fast bench of the receiver.
+foreach run 1 2
   if $run = 1
     set tag = "plain_"
     set freq = 1e9
@@ -65,13 +66,7 @@ foreach run 1 2 3
     alterparam kick = 1
     reset
   end
-  if $run = 3
-    set tag = "fast_"
-    set freq = 2e9
-    alter @vqp[sin] = [ 0  0.1 2e9 0 0 0 ]
-    alter @vqn[sin] = [ 0 -0.1 2e9 0 0 0 ]
-  end
-  let tstop = 8n - 2n*($run = 3)
+  let tstop = 8n
   let per = 1/$freq
   tran 0.5p $&tstop 0 0.5p uic
 

@@ -58,7 +58,8 @@ figures of the same main runs at tt are: carry_error_db -0.01 dB, kick_db
 (measured from the falling SWG; the comparator itself starts on the rising
 SWGB, about 75 ps before the envelope maximum), and from the proof bench
 tail_edge_ps 47.7 ps. The search at tt ends on code 20 and the receiver is
-saturated there; at ff_cold it ends on code 7 and the receiver is linear
+saturated there (the kick sample with no input is only 5.2 dB below the
+-50 dBm sample); at ff_cold it ends on code 7 and the receiver is linear
 (step error 0.28 dB). `doc/failures.rst` gives the causes.
 
 ![Proof bench transient at tt](doc/plots/proof_tt.png)
