@@ -15,9 +15,11 @@ BUILT := build/rtl/lemqa_cal.vvp \
          build/stimulus/openloop_rf.inc \
          build/stimulus/main_rf.inc \
          build/stimulus/fast_rf.inc \
-         build/probes/vce_save.inc
+         build/probes/vce_save.inc \
+         build/layout/lemqa_core.gds \
+         build/lvs/sro_pair.sp build/lvs/injection_balun.sp build/lvs/tail_dac.sp
 
-.PHONY: all test check-measure signoff bench plots clean check-logic-timing
+.PHONY: all test check-measure signoff bench plots clean check-logic-timing layout layout-png
 
 all: $(BUILT)
 
@@ -41,6 +43,34 @@ build/stimulus/%_rf.inc: bench/tools/stimulus.tcl bench/schedule.tcl
 
 build/probes/vce_save.inc: bench/tools/vce_probes.tcl $(SPICE)
 	$(TCLSH) bench/tools/vce_probes.tcl lemqa xdut build/probes $(SPICE)
+
+# -----------------------------------------------------------------------------
+# Drawn core
+# -----------------------------------------------------------------------------
+# The kit's multi-emitter npn13G2 cells come from its KLayout PCells, the rest
+# from Magic; the rppd marker that Magic leaves out is added to the GDS.
+
+MAGIC     ?= magic
+KLAYOUT   ?= klayout
+PYTHON_EXE ?= python3
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/lemqa_core.gds build/lvs/sro_pair.sp build/lvs/injection_balun.sp build/lvs/tail_dac.sp
+
+# The drawn blocks without their estimated wire loads, for LVS: the
+# extraction takes their place, and LVS refuses ideal capacitors.
+build/lvs/%.sp: spice/%.sp
+	@mkdir -p $(dir $@)
+	grep -v cparasitic $< > $@
+
+build/layout/lemqa_core.gds: layout/lemqa_core.tcl layout/kit_devices.py layout/extblock.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -zz -r layout/kit_devices.py -rd out=build/layout/kit_devices.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lemqa_core.tcl build/layout > build/layout/magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout-png: build/layout/lemqa_core.gds
+	$(PYTHON_EXE) layout/render.py $< doc/plots/lemqa_core_layout.png
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

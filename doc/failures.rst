@@ -352,3 +352,68 @@ still failing and are listed in signoff/pending where a figure shows them.
    way and a gated tone decayed 6 dB a period instead of stopping (proof at
    ss_cold: residue 30.1 dB, carry -2.0 dB). A unity buffer now drives the
    slave, and the same proof gives 77.0 dB and -52.8 dB.
+
+9. Drawn core
+=============
+
+9.1 Resistors that the extraction did not see
+   Magic's rppd cells reach the GDS without the EXTBlock marker (111/0), so
+   the extraction found no resistor and LVS failed on every rppd. The build
+   adds the marker to each rppd cell after Magic has written the GDS
+   (`layout/extblock.py`), over the poly body grown 0.2 um across and
+   0.18 um along, as in the kit's own rppd cell.
+
+9.2 A second GDS write without the resistor implant
+   Writing one cell's GDS and then another's in the same Magic session gave
+   rppd cells without the pSD over their bodies in the second file, and
+   LVS again found no resistor there (98 devices matched only once the core
+   was written alone). The script now writes the core's GDS once, with
+   every cell in it.
+
+9.3 Thick-oxide gate bar beside the strips
+   With its gate contacts joined, Magic's thick-oxide MOS puts the Metal2 of
+   the gate bar 0.15 um from the Metal2 of the source and drain strips
+   (M2.b, 377 errors in the DAC). The gate bar is now drawn without Metal2
+   (`viagate 0`) and reached through Metal1 and a via above it.
+
+9.4 p-channel mirror devices
+   Without bottom gate contacts the pSD of a thick-oxide pMOS did not
+   enclose the gate ends (pSD.i), and the generator's guard ring sat under
+   the gate connection, so the mirror's gates were shorted to VCC. The pMOS
+   keep their bottom contacts, their drains are joined on Metal3 above the
+   middle, and each n-well is tied to the source by its own tap.
+
+9.5 Latch-up ties in the unit array
+   The units of the current array were more than 20 um from a substrate tie
+   (LU.b), and taps drawn on the source rails sat 0.14 um from the units'
+   thick-oxide layer (TGO.b). Each rail now carries four taps, 0.6 um
+   further out, and a tap strip runs under the row of mirror and switch
+   devices.
+
+9.6 Balun capacitors over the pair's
+   Placed with its lines ending 2 um short of the pair's buses, the balun's
+   emitter capacitors lay over the pair's damper capacitor on the same
+   layers, which joined EE to TN and DN to VSS. LVS found it (cap_cmim 13
+   against 14). The balun now sits 10 um further left.
+
+9.7 Loop gain lost to the wiring
+   On its first extraction the core regenerated hardly at all: code 31 at
+   -50 dBm peaked at 1.8 mV at tt against 659 mV on the schematic (core
+   bench), and the residue read 2.5 to 25 dB against 30. The tank sides
+   carried 42 and 52 fF of wiring, the bases about 25 fF each, and the
+   collector and base buses of the pair and the balun's lines ran side by
+   side over 80 to 170 um. Shorter buses 1.5 um apart, a 7.5 um pair pitch
+   and lines cut to their last contact brought this to 28 and 31 fF on the
+   tank and 19 fF on each base, and the peak at tt to 8.7 mV. The rest is a
+   matter of the feedback ratio and the tank capacitor, which are still
+   sized for the schematic's 2 to 4 fF estimates; the row stays open.
+
+9.8 One transistor a finger
+   Magic extracts every gate finger as a transistor: 274 thick-oxide nMOS
+   and 32 pMOS against 44 and 2 MOS instances in the DAC's schematic. The
+   proof bench on the extracted core took 8.6 CPU-minutes against 1.7 on the
+   schematic. Magic's own parallel merge (`ext2spice merge aggressive`)
+   brings the DAC back to 18 devices, but its netlist would then have to be
+   the project's own extraction, with the schematic's port order and with
+   the bench probes on its net names. The receiver benches stay on the
+   schematic until that is done.
