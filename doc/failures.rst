@@ -405,8 +405,13 @@ still failing and are listed in signoff/pending where a figure shows them.
    side over 80 to 170 um. Shorter buses 1.5 um apart, a 7.5 um pair pitch
    and lines cut to their last contact brought this to 28 and 31 fF on the
    tank and 19 fF on each base, and the peak at tt to 8.7 mV. The rest is a
-   matter of the feedback ratio and the tank capacitor, which are still
-   sized for the schematic's 2 to 4 fF estimates; the row stays open.
+   matter of the feedback ratio and the tank capacitor, which are sized for
+   the schematic's 2 to 4 fF estimates. With the feedback capacitors at
+   6.2 um and the tank capacitor at 6.1 um (drawn and extracted, core
+   bench), the peak came back to 471 mV at tt and 864 mV at ff_cold, and the
+   residue to 55.2, 29.9, 18.7 and 58.4 dB at tt, ss_cold, ss_hot and
+   ff_cold: at the slow corners code 31 still grows too little over the
+   0.6 to 0.8 mV that the tail's own edge leaves in the tank.
 
 9.8 One transistor a finger
    Magic extracts every gate finger as a transistor: 274 thick-oxide nMOS

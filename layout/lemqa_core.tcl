@@ -126,7 +126,7 @@ proc rppd_bottom {x y l} { return [list $x [expr {$y - $l/2.0 - 0.24}]] }
 # sro_pair: cross-coupled pair, feedback and tank capacitors, damper, bias
 # =============================================================================
 proc draw_sro_pair {} {
-    global landings
+    global landings pair_tank_pin
     set landings {}
     cellname create sro_pair
     load sro_pair
@@ -192,15 +192,18 @@ proc draw_sro_pair {} {
     set gap 3.0
     set floor 17.0
     set x_cx 0.0
-    set x_cf [expr {6.95/2 + 0.6 + $gap + 5.1/2 + 0.6}]
-    set x_cd [expr {$x_cf + 5.1/2 + 0.6 + $gap + 14.1/2 + 0.6}]
+    set cx_w 6.95
+    set cf_w 5.1
+    set cd_w 14.1
+    set x_cf [expr {$cx_w/2 + 0.6 + $gap + $cf_w/2 + 0.6}]
+    set x_cd [expr {$x_cf + $cf_w/2 + 0.6 + $gap + $cd_w/2 + 0.6}]
     # name  x         width  top bottom  bus of the bottom plate
     set capacitors [list \
-        [list  CX  $x_cx            6.95  TP  TN  TN] \
-        [list  CFN $x_cf            5.1   TP  BN  BN] \
-        [list  CFP [expr {-$x_cf}]  5.1   TN  BP  BP] \
-        [list  CDP $x_cd            14.1  TP  DP  DP] \
-        [list  CDN [expr {-$x_cd}]  14.1  TN  DN  DN]]
+        [list  CX  $x_cx            $cx_w  TP  TN  TN] \
+        [list  CFN $x_cf            $cf_w  TP  BN  BN] \
+        [list  CFP [expr {-$x_cf}]  $cf_w  TN  BP  BP] \
+        [list  CDP $x_cd            $cd_w  TP  DP  DP] \
+        [list  CDN [expr {-$x_cd}]  $cd_w  TN  DN  DN]]
     set bus(DN) {15.0 15.6}
     set bus(DP) {16.2 16.8}
     foreach cap $capacitors {
@@ -219,10 +222,11 @@ proc draw_sro_pair {} {
     # top-plate bridges and the drops to the collector buses
     set plate_bottom [expr {$floor + 0.8}]
     set bridge_top   [expr {$plate_bottom + 3.0}]
-    set cx_edge [expr {6.95/2 - 0.2}]
-    set cf_edge [expr {$x_cf - 5.1/2 + 0.2}]
-    set cf_far  [expr {$x_cf + 5.1/2 - 0.2}]
-    set cd_edge [expr {$x_cd - 14.1/2 + 0.2}]
+    set cx_edge [expr {$cx_w/2 - 0.2}]
+    set cf_edge [expr {$x_cf - $cf_w/2 + 0.2}]
+    set cf_far  [expr {$x_cf + $cf_w/2 - 0.2}]
+    set cd_edge [expr {$x_cd - $cd_w/2 + 0.2}]
+    set pair_tank_pin [list $cf_far $plate_bottom $cd_edge $bridge_top]
     foreach sign {1 -1} net {TP TN} {
         set via_x1 [expr {$cx_edge + 2.305}]
         set via_x2 [expr {$via_x1 + 0.62}]
@@ -803,7 +807,7 @@ proc draw_tail_dac {} {
 # The DAC lies at the bottom, the pair above its steering switch and the
 # balun at the pair's left, so that their collector lines meet end to end.
 proc draw_lemqa_core {} {
-    global dac_tail_x
+    global dac_tail_x pair_tank_pin
     cellname create lemqa_core
     load lemqa_core
     set pair_x $dac_tail_x
@@ -844,10 +848,11 @@ proc draw_lemqa_core {} {
     # -------------------------------------------------------------------------
     # Pins, over the cells' own
     # -------------------------------------------------------------------------
+    lassign $pair_tank_pin near low far high
     set pins [list \
         RFIN metal6 [list [expr {$balun_x+12.4}] [expr {$pair_y+24.8}] [expr {$balun_x+17.0}] [expr {$pair_y+27.8}]] \
-        TP   metal6 [list [expr {$pair_x+12.575}] [expr {$pair_y+17.8}] [expr {$pair_x+17.175}] [expr {$pair_y+20.8}]] \
-        TN   metal6 [list [expr {$pair_x-17.175}] [expr {$pair_y+17.8}] [expr {$pair_x-12.575}] [expr {$pair_y+20.8}]] \
+        TP   metal6 [list [expr {$pair_x+$near}] [expr {$pair_y+$low}] [expr {$pair_x+$far}] [expr {$pair_y+$high}]] \
+        TN   metal6 [list [expr {$pair_x-$far}] [expr {$pair_y+$low}] [expr {$pair_x-$near}] [expr {$pair_y+$high}]] \
         DMP  metal3 [list [expr {$pair_x+54.84}] [expr {$pair_y+25.0}] [expr {$pair_x+55.16}] [expr {$pair_y+26.0}]]]
     set index 0
     foreach net {VSS - - - - - - CODE0 CODE1 CODE2 CODE3 CODE4 - - IREF VCC - - - - SWG SWGB} {
