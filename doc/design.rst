@@ -104,15 +104,17 @@ and were not repeated on the final commit unless the table says so.
      - As built
      - Block bench and result
    * - sro_pair
-     - Four npn13G2 (Nx = 1) per side, each with a 21 ohm rppd emitter
-       resistor; 5.1 x 5.1 um cap_cmim feedback capacitors (feedback ratio
-       about 0.52); bases at 0.865 VCC; a 6.95 um cap_cmim across the tank.
-       Damper: one 6/0.13 um sg13_lv nMOS coupled to TP and TN through two
-       0.3 pF cap_cmim, its channel held at 0.233 VCC through 10 kohm, its
-       gate on DMP.
+     - Two npn13G2 (Nx = 1) per side, each with a 10.6 ohm emitter
+       resistor drawn as two 32 um rppd halves in series; 5.1 x 5.1 um
+       cap_cmim feedback capacitors; bases at 0.865 VCC; a 6.95 um cap_cmim
+       across the tank. Damper: one 6/0.13 um sg13_lv nMOS coupled to TP and
+       TN through two 0.3 pF cap_cmim, its channel held at 0.233 VCC through
+       10 kohm, its gate on DMP.
      - ``bench/blocks/core_tb.sp`` with bench-driven gates: quenched time
-       constant 26 to 32 ps over the corners, G - R at most -63 dB within
-       26 to 34 dB, core residue at code 31 at least 94.7 dB.
+       constant 24 to 33 ps over the corners, tail fall at code 31 47 to
+       57 ps, collector-emitter voltage at most 1.39 V. With four devices a
+       side the current for 30 dB spread 5.4 to 1 over the corners, because
+       the devices ran far below peak fT; two bring it to 4.3 to 1.
    * - injection_balun
      - A common-base npn13G2 into TN (0.45 mA) whose emitter terminates
        RFIN, and a common-emitter npn13G2 into TP (1.4 mA, emitter resistor
@@ -122,38 +124,50 @@ and were not repeated on the final commit unless the table says so.
        8.6 dB at ff_cold. Rerun at tt on this commit: seed 8.2 dB (core),
        S11 -10.7 dB and reverse isolation 67.1 dB (devices).
    * - tail_dac
-     - IREF mirrored eight times into a 170/0.5 um sg13_hv reference diode;
-       18/0.5 um units of about 75 uA, each a separate instance; a base of
-       eight units; bits 0 to 3 of 1, 2, 4 and 8 units and bit 4 a segment of
-       36 units (twelve instances of three). The 320 um steering pair has
-       35 ohm gate resistors, and its dump side drains into a replica of the
-       pair's emitter node (two npn13G2 at the pair's base ratio and
-       degeneration), so both switches see the same drain voltage.
-     - Core bench: code nearest 30 dB 11 at tt (1.1 dB a step), 20 at
-       ss_cold, 14 at ff_cold (6.4 dB a step); code 31 reaches 23 dB at
-       ss_hot. After a large code change the tail settles in up to 3 ns at
-       ss_hot (openloop).
+     - IREF (100 uA PTAT) mirrored eight times into a 408/0.5 um sg13_hv
+       reference diode, plus a hot boost: IREF across an rppd gives a PTAT
+       level that meets an npn13G2 Vbe near 40 C at tt, and the excess over
+       Vbe is mirrored six times into the diode, about 1.7 times more
+       current at ss_hot and none at tt or the cold corners. Units are
+       10/0.5 um (about 17.9 uA at tt), each a separate instance. A base of
+       70 units, bits 0 to 3 of 1, 2, 4 and 8 units, and bit 4 a 44-unit
+       segment that also turns on a source switch (XMSB) under a second unit
+       group behind each of bits 0 to 3, so the upper 16 codes step 3.2
+       times coarser. Bit 4's switches are driven by two thick-oxide
+       inverters on VCC, and a 7 um cap_cmim from CODE4 to NG returns the
+       charge of its edge. The 320 um steering pair has 35 ohm gate
+       resistors and dumps into a replica of the pair's emitter node (two
+       npn13G2 Nx = 2).
+     - Core bench: code 0 gives 16.3 to 21.7 dB and code 31 37.7 to 52.1 dB
+       over the four corners, the step near 30 dB is 0.40 to 1.80 dB, and
+       the step from code 15 to 16 settles in 1.45 to 1.68 ns. Openloop at
+       ss_hot: code 31 34.4 dB; at ff_cold: code 0 27.95 dB.
    * - tank
      - 30.3 pH per half with 0.7615 ohm in series, Q = 15 at 60 GHz.
      - Resonance 57 to 64 GHz over the corners with the pair's capacitance.
    * - quench_limiter
-     - AC-coupled input, two npn13G2 CML stages, each polarity AC-coupled
-       into a self-biased thin-oxide inverter chain on VDD and a thick-oxide
-       80/160 um inverter on VCC for each switch gate. SMP and SMPB are sensed
-       from the switch gates through a resistor that copies the tail
-       switch's gate delay; STB is SMP inverted, QCK is SMPB inverted, DMP is
-       the NOR of the early on-phase and SMP.
-     - ``bench/blocks/quench_tb.sp`` (first round, tail at 0.3 V): latency
-       390 to 710 ps, tail duty 37 to 40 %, tail fall 80 to 181 ps, toggles
-       at 2 GHz only at tt. Rerun at tt on this commit, with the present
-       steering switch and the real pair on TAIL: latency 429 ps, tail duty
-       42.5 %, tail fall 135 ps; the proof at tt gives 43.8 % and 139 ps.
+     - AC-coupled input and two npn13G2 CML stages with rppd tails, each
+       polarity AC-coupled into a self-biased thin-oxide inverter chain on
+       VDD and a thick-oxide pull-up on VCC for each switch gate. Each
+       pull-down is a 200 um thick-oxide cascode with its gate at VCC over a
+       48 um thin-oxide nMOS that turns off at the growth start and a 64 um
+       one that follows it through 1.6 kohm and 64 um2 of cap_cmim from the
+       other gate. SMPB is sensed from SWG, SMP is its inverse, QCK comes
+       from SMP's driver through a 0.5-square rppd, STB is SMP inverted, DMP
+       the NOR of the early on-phase and SMP. 30 MOS.
+     - ``bench/blocks/quench_tb.sp``: tail duty 42.1 to 47.2 %, tail fall
+       67 to 132 ps, SMP 4 to 59 ps after the tail's 50 % fall, toggles at
+       2 GHz at tt and ff_cold only, 5.49 mA from both rails at tt.
    * - output_buffer
-     - npn13G2 (Nx = 4) followers at about 2 mA a side with about 95 ohm
-       base resistors and rppd sinks.
-     - ``bench/blocks/output_tb.sp``: -0.82 dB at 60 GHz into the detector
-       and 20 fF, 0.11 dB of compression at a 100 mV output, input
-       resistance 983 ohm a side (40 kohm at ff_cold).
+     - npn13G2 (Nx = 2) followers with about 120 ohm base resistors; each
+       sink is an npn13G2 (Nx = 1) whose base is driven from the opposite
+       tank side through 12 fF, so it pulls hardest while its own output
+       falls; a 0.18 mA reference is scaled up by the emitter resistor ratio
+       to about 1.8 mA a sink at tt.
+     - ``bench/blocks/output_tb.sp``: +1.26 dB at 60 GHz at tt (-0.64 to
+       +1.81 dB over the corners), 0.30 dB of compression at 250 mV at tt
+       (1.06 and 1.12 dB at ss_cold and ss_hot), 3.80 mA at tt, input
+       resistance 3.2 kohm a side at tt and -2.0 kohm at ff_cold.
    * - envelope_detector
      - Tracking detector and replica, four npn13G2 (Nx = 1) per device at
        about 200 uA a pair, 450 fF coupling, levels from a Vbe-multiplier

@@ -342,3 +342,98 @@ corner is named.
        unclocked register or bad generated clock.
      - ``make check-logic-timing``: no negative setup or hold slack at
        1 GHz on the slow library with 5 % derate (unplaced)
+
+4. Review of the second repairs
+===============================
+
+The second round changed the pair to two devices a side, made the DAC
+segmented with a hot boost, redrew the steering drive and rebuilt the output
+buffer. One fresh reader was given only the specification and sections 3 and
+4 of the design note, and worked cases through them on paper. The findings
+are listed below with the run that covers each, or with the statement that
+none was run. Figures are from the schematic unless the extraction is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Status
+     - Covered by
+   * - R25
+     - Code 16 carries 29 more units than code 15, so a corner whose
+       30 dB current falls between them ends the search on code 15, up to
+       about 16 dB low.
+     - risk, gain
+     - Open. At the locked corners the 30 dB code lies clear of the gap
+       (codes 11, 19, 17 and 6 in the core bench); at ss_cold_high it falls
+       into it.
+     - core bench at ss_cold_high (crossed): code 15 at 28.3 dB, a step of
+       5.84 dB to code 16
+   * - R26
+     - The hot boost follows temperature alone, so a fast MOS and HBT at
+       85 C, or an rppd corner that does not move with the HBT, leaves 30 dB
+       outside the range.
+     - risk, gain
+     - Open (doc/failures.rst 10.9).
+     - core bench at the eight crossed corners: five cannot be calibrated
+       (code 0 at 44.0 to 48.3 dB, or code 31 at 24.6 dB)
+   * - R27
+     - With 4 to 6 wrong decisions in 10 at the slow corners the vote is a
+       coin toss, and the held nodes in the comparator bench are smaller
+       than the comparator's own input.
+     - risk, gain
+     - Open (comparator-speed).
+     - comparator bench: 6, 14, 16 and 18 wrong decisions at tt, ss_cold,
+       ss_hot and ff_cold, 4 to 18 at the crossed corners
+   * - R28
+     - SMP sensed from SWG follows the threshold of the thick-oxide switch
+       and the VDD trip point, not the end of growth.
+     - risk, gain
+     - Open (sample-window).
+     - quench bench: SMP 4 to 59 ps after the tail's 50 % fall; main at
+       ss_cold: SMP 122 ps after the envelope maximum
+   * - R29
+     - The search leaves the gain one step or less under 30 dB, and with a
+       2.25 dB step, the detector's bias and 3 sigma of its offset the
+       calibrated gain can reach 25.8 dB.
+     - risk, gain
+     - Open; the reference is not moved by half a step.
+     - main at the four corners and over the eight mismatch samples
+       (gain and cal_error_db)
+   * - R30
+     - The npn sinks of the output buffer saturate at the slow corners, so
+       the buffer compresses before -38 dBm.
+     - risk, P1dB
+     - Open (p1db).
+     - output bench: 1.06 and 1.12 dB of compression at 250 mV at ss_cold
+       and ss_hot
+   * - R31
+     - DEC settles 0.82 to 1.00 ns after QCK rises, later than the 0.83 ns
+       that the logic timing check assumes.
+     - check, logic
+     - Not run.
+     - none; ``make check-logic-timing`` still assumes 0.83 ns
+   * - R32
+     - The 12 fF cross-drive loads each tank side by about 9.5 fF and shows
+       -2.0 kohm at ff_cold, which the tail switch does not quench.
+     - check, residue
+     - The quench is not disturbed at ff_cold in the receiver.
+     - output bench at ff_cold (input resistance -2.0 kohm); main at
+       ff_cold (residue and kick figures in the README)
+   * - R33
+     - Only the step from code 15 to 16 is shown to settle; the search's
+       real first moves are 16 to 8 and 16 to 24, and at 2 GHz the vote's
+       first decision comes 1.5 ns after the step.
+     - check, settle
+     - Not run for 16 to 8 and 16 to 24.
+     - core bench: 15 to 16 settles in 1.45 to 1.68 ns
+   * - R34
+     - At ss_hot code 31 puts about 1.5 mA through each device, past the
+       peak of fT, so the upper codes buy little gain.
+     - check, gain
+     - Code 31 reaches 38.0 dB at ss_hot; the steps near code 31 were not
+       read.
+     - core bench at ss_hot (code 31)

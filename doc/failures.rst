@@ -422,3 +422,90 @@ still failing and are listed in signoff/pending where a figure shows them.
    the project's own extraction, with the schematic's port order and with
    the bench probes on its net names. The receiver benches stay on the
    schematic until that is done.
+
+10. Second round of repairs
+===========================
+
+10.1 Trim range at ss_hot
+   Most of the shortfall at ss_hot came from the slow HBT corner at 85 C:
+   with only the HBT card set back to typical, code 31 rose from 26.7 to
+   48.4 dB (core bench), and the DAC units were in triode at code 31 (TAIL
+   0.361 V, ND 0.241 V, B4 0.157 V). Two npn13G2 a side instead of four, a
+   segmented DAC whose upper half weighs the fine bits 3.2 times more, and a
+   boost that mirrors the excess of a PTAT level over an npn13G2 Vbe into
+   the reference bring code 31 to 38.0 dB there (core bench).
+
+10.2 Bit 4 that took five periods
+   A kit buf_1 on VDD took about 10 ns to swing the 2 pF of the bit-4
+   switch gates, so the tail followed a change of bit 4 only after five
+   quench periods (openloop at ss_hot: code 31 at 28.2 dB). Two thick-oxide
+   inverters on VCC now drive those gates, and a 7 um cap_cmim from CODE4 to
+   NG returns the charge that the edge takes from NG. The step from code 15
+   to 16 settles in 1.45 to 1.68 ns (core bench).
+
+10.3 Base compression with two devices a side
+   With two devices a side the feedback ratio rose, so the bases compress
+   earlier: P1dB at tt fell from -37.7 to -40.1 dBm (core bench). Open, with
+   the feedback capacitors.
+
+10.4 Make-before-break drive sensed on the gates
+   A pull-down that waited for the other gate to be sensed high gave 49 to
+   51 % duty at tt, but at ss_cold the thick-oxide sense fired only near
+   1.1 V and the quench phase ended before the wait did, so the tail never
+   turned off; the sense pull-ups also took 1.5 to 1.9 mA from VDD (quench
+   bench). The adopted drive uses a thick-oxide cascode over two thin-oxide
+   pull-downs, the second one delayed and coupled to the other gate.
+
+10.5 Overlap that takes current from the tail
+   While both switch gates are high, the rising gate kicks TAIL through the
+   neutralising capacitor and the dump side conducts, so the tail sags to
+   55 to 65 % for 100 to 250 ps before it falls. A longer break delay made
+   it worse. It is still present at ss_cold (1.90 mA read on against
+   2.62 mA settled, quench bench).
+
+10.6 Comparator kickback at the slow corners
+   When STB rises the latch pair pulls the follower sources down and the
+   held node follows through the follower gate capacitance: at ss_cold the
+   held level drops by about 0.3 V and the latch outputs hang at 0.55 to
+   0.6 V. 150 fF on the follower sources cut the kickback to about 5 mV but
+   made the comparator repeat its previous decision (38 errors at tt).
+   Open.
+
+10.7 Output buffer that slewed
+   Fixed sinks must carry C w A, about 2.4 mA a side into 50 fF at 125 mV a
+   side, so 2 mA a side compressed 0.71 dB at tt and 2.15 dB at ss_cold at
+   250 mV, and each 310 ohm rppd sink cost about 0.8 dB at 60 GHz (output
+   bench). Nx = 1 sinks driven from the opposite tank side through 12 fF,
+   under Nx = 2 followers, give 0.30 dB at tt with 3.80 mA. Sinks driven
+   from a resistor in their own follower's collector compressed less at tt
+   but showed -300 to -800 ohm at the input and 3 dB of compression at
+   ss_hot, so they were not adopted.
+
+10.8 Peak holding in the detector
+   A peak holder that droops only 0.3 to 0.5 dB over 130 ps must fall about
+   40 times slower than the envelope rises, and a one-way junction then lags
+   by about VT ln 40, near 95 mV against a slope of 3.5 mV per dB. A 10
+   times smaller tracker sink read 3.69 dB below a steady tone (output
+   bench at tt). The detector is unchanged, and the held reading still
+   depends on the instant SMP falls.
+
+10.9 Calibration outside the locked corners
+   The base current and the hot boost follow the four locked corners, where
+   the HBT, capacitor and resistor corners move together. Where they do not,
+   five of the eight crossed corners cannot be calibrated (core bench):
+   code 0 already gives 44.0 to 48.3 dB at ff_hot_low, ff_mos_slow_rc and
+   ss_mos_fast_hbt, and code 31 only 24.6 dB at ss_mos_fast_rc. Open.
+
+9.9 Extracted wiring on the second core
+   Redrawn for two devices a side and the segmented DAC, the core passes DRC
+   and LVS, and its extraction gives 24 and 27 fF on TP and TN, 14 fF on each
+   base, 115 fF on TAIL and 440 to 460 fF on the DAC's ND and NG, against
+   estimates of 2 to 30 fF. With those values written into the schematics as
+   wire loads, the core bench at tt gave code 31 at 26.5 dB (49.8 dB with
+   the estimates) and a seed of 1.4 dB, and at ss_hot code 31 at -0.1 dB.
+   Larger feedback and smaller tank capacitors gave back tt but not ss_hot:
+   5.6 and 6.3 um gave 24.2 to 49.9 dB at tt and 1.1 to 16.3 dB at ss_hot,
+   6.0 and 6.0 um gave 31.8 to 52.8 dB at tt and 7.1 to 28.0 dB at ss_hot,
+   with the seed at ss_hot at -3.1 and -1.2 dB. The receiver benches
+   therefore keep the estimates; a shorter pair and tank layout and a trim
+   range for the extracted core are open.

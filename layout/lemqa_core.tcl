@@ -87,7 +87,6 @@ proc draw_lines {lines} {
             rect metal4 [expr {$left-0.5}] $y1 [expr {$right+0.5}] $y2
         }
     }
-    set landings {}
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -126,31 +125,35 @@ proc rppd_bottom {x y l} { return [list $x [expr {$y - $l/2.0 - 0.24}]] }
 # sro_pair: cross-coupled pair, feedback and tank capacitors, damper, bias
 # =============================================================================
 proc draw_sro_pair {} {
-    global landings pair_tank_pin
+    global landings pair_tank_pin pair_tail
     set landings {}
     cellname create sro_pair
     load sro_pair
     set pitch 7.5
-    set sides {P N N P P N N P}
+    set sides {P N N P}
+    set count [llength $sides]
+    set half_row [expr {($count - 1)/2.0*$pitch}]
 
     # bus heights: collectors, then bases, on Metal4 over the pair, 1.5 um
     # apart so that the collector-base coupling stays small
     array set bus {TP {5.0 6.0} TN {7.5 8.5} BP {10.5 11.1} BN {12.6 13.2}}
-    set left  [expr {-3.5*$pitch - 3.0}]
+    set left  [expr {-$half_row - 3.0}]
     set right 58.0
     foreach net {TP TN BP BN} {
         lassign $bus($net) y1 y2
-        rect metal4 $left $y1 [expr {3.5*$pitch + 3.0}] $y2
+        rect metal4 $left $y1 [expr {$half_row + 3.0}] $y2
     }
 
     # -------------------------------------------------------------------------
     # Pair, common centroid in one row
     # -------------------------------------------------------------------------
-    # The degeneration resistors are wider than the pitch, so they alternate
-    # between two rows under the pair.
-    set degeneration [device rppd w 8 l 0.5 bar 0]
-    for {set i 0} {$i < 8} {incr i} {
-        set x [expr {($i - 3.5)*$pitch}]
+    # Each emitter resistor is two 32 um halves in series. The eight halves
+    # are stacked under the row, each device's pair together, and the
+    # emitters reach them on Metal3 over the halves above.
+    set half [device rppd w 32 l 0.5 bar 0]
+    set tail_x 15.0
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$i*$pitch - $half_row}]
         set side [lindex $sides $i]
         place npn13G2 $x 0
 
@@ -168,20 +171,21 @@ proc draw_sro_pair {} {
         rect metal3 [expr {$x+1.7}] -1.45 [expr {$x+2.2}] $y2
         stack 3 4 [expr {$x+1.7}] [expr {$y1+0.2}] [expr {$x+2.2}] [expr {$y2-0.2}]
 
-        # emitter down to its degeneration resistor
-        set yr [expr {$i % 2 == 0 ? -6.0 : -10.0}]
-        place $degeneration $x $yr
-        rect metal2 [expr {$x-0.5}] [expr {$yr+0.4}] [expr {$x+0.5}] -0.7
-        stack 2 3 [expr {$x-3.5}] [expr {$yr-0.64}] [expr {$x+3.5}] [expr {$yr-0.34}]
+        # emitter down to the top of its first half; the second half ends on
+        # the tail strap at the right
+        set y_first  [expr {-6.0 - 6.4*$i}]
+        set y_second [expr {$y_first - 3.2}]
+        place $half 0 $y_first
+        place $half 0 $y_second
+        stack 2 3 [expr {$x-0.4}] -0.3 [expr {$x+0.4}] 0.3
+        rect metal3 [expr {$x-0.46}] [expr {$y_first+0.39}] [expr {$x+0.46}] 0.36
+        stack 2 3 [expr {$x-0.4}] [expr {$y_first+0.39}] [expr {$x+0.4}] [expr {$y_first+0.59}]
+        rect metal2 -16.0 [expr {$y_second+0.6}] -14.0 [expr {$y_first-0.6}]
+        stack 2 3 [expr {$tail_x-0.4}] [expr {$y_second-0.59}] [expr {$tail_x+0.4}] [expr {$y_second-0.39}]
     }
-
-    # tail buses under the two resistor rows, joined at both ends
-    set tail_left  [expr {-3.5*$pitch - 4.5}]
-    set tail_right [expr { 3.5*$pitch + 4.5}]
-    rect metal3 $tail_left -7.0 $tail_right -6.2
-    rect metal3 $tail_left -11.0 $tail_right -10.2
-    rect metal3 $tail_left -11.0 [expr {$tail_left+0.8}] -6.2
-    rect metal3 [expr {$tail_right-0.8}] -11.0 $tail_right -6.2
+    set tail_bottom [expr {-6.0 - 6.4*($count-1) - 3.2 - 0.9}]
+    rect metal3 [expr {$tail_x-0.46}] $tail_bottom [expr {$tail_x+0.46}] -8.5
+    set pair_tail [list $tail_x $tail_bottom]
 
     # -------------------------------------------------------------------------
     # Capacitors over the buses, mirrored about the pair's centre
@@ -261,7 +265,7 @@ proc draw_sro_pair {} {
     }
     foreach net {BP BN} {
         lassign $bus($net) y1 y2
-        rect metal4 [expr {3.5*$pitch + 3.0}] $y1 $right $y2
+        rect metal4 [expr {$half_row + 3.0}] $y1 $right $y2
     }
 
     # name  x     length  lower terminal at  top net  bottom net  turned
@@ -324,7 +328,7 @@ proc draw_sro_pair {} {
     lassign $bus(VSS) y1 y2
     pin VSS metal4 31.0 $y1 32.0 $y2
 
-    pin TAIL metal3 -1.0 -11.0 1.0 -10.2
+    pin TAIL metal3 [expr {$tail_x-0.46}] $tail_bottom [expr {$tail_x+0.46}] [expr {$tail_bottom+1.0}]
 }
 
 # =============================================================================
@@ -434,14 +438,17 @@ proc mosfet {kind x y w l nf drain source gate} {
     rect metal3 [expr {$x-0.36}] [expr {$top+0.34}] [expr {$x+0.36}] $y2
     stack 3 4 [expr {$x-0.3}] [expr {$y1+0.2}] [expr {$x+0.3}] [expr {$y2-0.2}]
 
-    # n-well tie of a p-channel device to its source
+    # n-well ties of a p-channel device at both ends, to its source
     if {$p_channel} {
-        set xt [expr {$x + $span + 1.2}]
-        rect nwell [expr {$x+$span}] [expr {$y-$w/2.0-0.5}] [expr {$xt+0.9}] [expr {$y+$w/2.0+0.5}]
-        rect ntap [expr {$xt-0.4}] [expr {$y-1.9}] [expr {$xt+0.4}] [expr {$y-0.9}]
-        rect ntapc [expr {$xt-0.2}] [expr {$y-1.7}] [expr {$xt+0.2}] [expr {$y-1.1}]
-        rect metal1 [expr {$xt-0.26}] [expr {$y-1.76}] [expr {$xt+0.26}] [expr {$y+0.36}]
-        stack 1 3 [expr {$xt-0.2}] [expr {$y-0.3}] [expr {$xt+0.2}] [expr {$y+0.3}]
+        rect metal3 [expr {$x-$span-1.56}] [expr {$y-0.36}] [expr {$x-$span+$pitch}] [expr {$y+0.36}]
+        foreach xt [list [expr {$x + $span + 1.2}] [expr {$x - $span - 1.3}]] {
+            rect nwell [expr {min($xt, $x) - ($xt < $x ? 0.8 : 0)}] [expr {$y-$w/2.0-0.5}] \
+                [expr {max($xt, $x) + ($xt > $x ? 0.9 : 0)}] [expr {$y+$w/2.0+0.5}]
+            rect ntap [expr {$xt-0.4}] [expr {$y-1.9}] [expr {$xt+0.4}] [expr {$y-0.9}]
+            rect ntapc [expr {$xt-0.2}] [expr {$y-1.7}] [expr {$xt+0.2}] [expr {$y-1.1}]
+            rect metal1 [expr {$xt-0.26}] [expr {$y-1.76}] [expr {$xt+0.26}] [expr {$y+0.36}]
+            stack 1 3 [expr {$xt-0.2}] [expr {$y-0.3}] [expr {$xt+0.2}] [expr {$y+0.3}]
+        }
     }
 }
 
@@ -564,17 +571,14 @@ proc draw_injection_balun {} {
 }
 
 # =============================================================================
-# tail_dac: unit array, code switches, reference mirror, steering pair
+# tail_dac: reference with hot boost, segmented DAC, steering pair
 # =============================================================================
-# Unit groups of the current array: name, units, and the net each unit's
-# drain reaches (the base units feed ND directly)
+# Unit groups of the fine array: name, units, and the net of their drains
 set unit_groups {
-    {bit0  1   B0}
-    {bit1  2   B1}
-    {bit2  4   B2}
-    {bit3  8   B3}
-    {base  8   ND}
-    {bit4  36  B4}
+    {bit0  1  B0}
+    {bit1  2  B1}
+    {bit2  4  B2}
+    {bit3  8  B3}
 }
 
 # Positions of a rows x columns array in mirror pairs about its centre,
@@ -588,124 +592,175 @@ proc centroid_pairs {rows columns} {
             if {$r*$columns + $c < $mr*$columns + $mc} {
                 set dr [expr {$r - ($rows-1)/2.0}]
                 set dc [expr {$c - ($columns-1)/2.0}]
-                lappend pairs [list [expr {$dr*$dr*4.0 + $dc*$dc}] $r $c $mr $mc]
+                lappend pairs [list [expr {$dr*$dr + $dc*$dc}] $r $c $mr $mc]
             }
         }
     }
     return [lsort -real -index 0 $pairs]
 }
 
-proc draw_tail_dac {} {
-    global unit_groups landings dac_tail_x
-    cellname create tail_dac
-    load tail_dac
-
-    # -------------------------------------------------------------------------
-    # Lines over the devices
-    # -------------------------------------------------------------------------
-    set nets {VSS ND B0 B1 B2 B3 B4 CODE0 CODE1 CODE2 CODE3 CODE4 NG PD IREF
-              VCC VBR NR GS GSB SWG SWGB TAIL}
+# Lines of one band from y0 upwards, 1.2 um apart
+proc band {nets y0} {
+    set lines {}
     set index 0
-    set landings {}
     foreach net $nets {
-        set y1 [expr {24.0 + 1.2*$index}]
-        set line($net) [list $y1 [expr {$y1 + 0.8}]]
+        set y1 [expr {$y0 + 1.2*$index}]
+        lappend lines $net [list $y1 [expr {$y1 + 0.8}]]
         incr index
     }
+    return $lines
+}
 
-    # -------------------------------------------------------------------------
-    # Reference mirror, code switches and steering pair in one row
-    # -------------------------------------------------------------------------
-    set y 12.0
-    # kind          w    l     nf  drain  source  gate
-    set row {
-        {sg13_hv_nmos  8.5  0.5   20  NG    VSS    NG}
-        {sg13_hv_nmos  6    0.5   2   IREF  VSS    IREF}
-        {sg13_hv_nmos  12   0.5   8   PD    VSS    IREF}
-        {sg13_hv_pmos  10   0.45  16  PD    VCC    PD}
-        {sg13_hv_pmos  10   0.45  16  NG    VCC    PD}
-        {sg13_hv_nmos  15   0.45  2   ND    B0     CODE0}
-        {sg13_hv_nmos  15   0.45  4   ND    B1     CODE1}
-        {sg13_hv_nmos  15   0.45  8   ND    B2     CODE2}
-        {sg13_hv_nmos  15   0.45  16  ND    B3     CODE3}
-        {sg13_hv_nmos  15   0.45  32  ND    B4     CODE4}
-        {sg13_hv_nmos  10   0.45  32  TAIL  ND     GS}
-        {sg13_hv_nmos  10   0.45  32  NR    ND     GSB}
-    }
-
-    # devices side by side, each with its risers and, for a pMOS, its n-well
-    # tap; a substrate tie runs under the row, within 20 um of every nMOS
-    set x 0.8
+# A row of MOS side by side from x, each on the lines of its band, with a
+# substrate tie strip under the row; returns the end of the row
+proc mos_row {row y x lines tie_y} {
+    upvar placed placed
+    array set line $lines
+    set start $x
     foreach device $row {
         lassign $device kind w l nf drain source gate
         set half [expr {$nf*($l + 0.38)/2.0 + 1.5}]
         set x [expr {$x + $half}]
         set placed($drain) $x
         mosfet $kind $x $y $w $l $nf $line($drain) $line($source) $line($gate)
-        set x [expr {$x + $half + ([string match *pmos* $kind] ? 2.6 : 0.5)}]
+        set x [expr {$x + $half + ([string match *pmos* $kind] ? 1.2 : 0.5)}]
     }
-    set row_end $x
-    rect ptap 2.0 0.8 [expr {$row_end - 0.5}] 1.8
-    rect ptapc 2.2 1.0 [expr {$row_end - 0.7}] 1.6
+    rect ptap [expr {$start + 1.2}] $tie_y [expr {$x - 0.5}] [expr {$tie_y + 0.8}]
+    rect ptapc [expr {$start + 1.4}] [expr {$tie_y + 0.2}] [expr {$x - 0.7}] [expr {$tie_y + 0.6}]
+    return $x
+}
+
+proc draw_tail_dac {} {
+    global unit_groups landings dac_tail_x dac_top dac_pins
+    cellname create tail_dac
+    load tail_dac
+    set landings {}
+
+    # -------------------------------------------------------------------------
+    # Row A: reference, hot boost, base, bit 4 and its gate driver
+    # -------------------------------------------------------------------------
+    set lines_a [band {VSS ND NG B4 SB C4B C4D CODE4 PD VP YB IREF VCC} 24.0]
+    array set line_a $lines_a
+    set y_a 13.0
+    # kind          w     l     nf  drain  source  gate
+    set row_a {
+        {sg13_hv_nmos  6     0.5   2   IREF  VSS    IREF}
+        {sg13_hv_nmos  12    0.5   8   PD    VSS    IREF}
+        {sg13_hv_pmos  10    0.45  16  PD    VCC    PD}
+        {sg13_hv_pmos  10    0.45  16  NG    VCC    PD}
+        {sg13_hv_pmos  10    0.45  2   VP    VCC    PD}
+        {sg13_hv_pmos  10    0.45  4   YB    VCC    YB}
+        {sg13_hv_pmos  10    0.45  24  NG    VCC    YB}
+        {sg13_hv_nmos  17    0.5   24  NG    VSS    NG}
+        {sg13_hv_nmos  12    0.5   58  ND    VSS    NG}
+        {sg13_hv_nmos  11.1  0.5   20  B4    VSS    NG}
+        {sg13_hv_nmos  11.1  0.5   20  B4    VSS    NG}
+        {sg13_hv_nmos  15    0.45  16  ND    B4     C4D}
+        {sg13_hv_nmos  12    0.45  4   C4B   VSS    CODE4}
+        {sg13_hv_pmos  8     0.45  2   C4B   VCC    CODE4}
+        {sg13_hv_nmos  10    0.45  4   C4D   VSS    C4B}
+        {sg13_hv_pmos  10    0.45  12  C4D   VCC    C4B}
+        {sg13_hv_nmos  20    0.45  16  SB    VSS    C4D}
+    }
+    set end_a [mos_row $row_a $y_a 10.0 $lines_a -1.6]
+
+    # boost: PTAT level on XRP against the Vbe of XQB over XRE
+    set x [expr {$end_a + 3.0}]
+    place [device rppd w 0.5 l 15.5 bar 0] $x [expr {$y_a - 2.0}]
+    tie_aside $x [expr {$y_a - 2.0 - 7.99}] -1.2 $line_a(VSS)
+    tie_aside $x [expr {$y_a - 2.0 + 7.99}] 1.2 $line_a(VP)
+    set xq [expr {$x + 8.0}]
+    place npn13G2 $xq $y_a
+    npn_collector $xq 0 $line_a(YB) $y_a
+    npn_base $xq 0 $line_a(VP) $y_a
+    set bottom [npn_emitter_down $xq $xq 1 4.2 $y_a]
+    rect metal3 [expr {$xq-2.2}] [expr {$bottom-0.16}] [expr {$xq+0.41}] [expr {$bottom+0.16}]
+    rect metal3 [expr {$xq-2.2}] [expr {$bottom-0.16}] [expr {$xq-1.8}] [lindex $line_a(VSS) 1]
+    stack 3 4 [expr {$xq-2.15}] [expr {[lindex $line_a(VSS) 0]+0.2}] [expr {$xq-1.85}] [expr {[lindex $line_a(VSS) 1]-0.2}]
+    set end_a [expr {$xq + 6.0}]
+
+    # -------------------------------------------------------------------------
+    # Row B: fine bits, their second unit group, steering pair, replica
+    # -------------------------------------------------------------------------
+    set lines_b [band {VSS ND NG SB CODE4 B0 B1 B2 B3 CODE0 CODE1 CODE2 CODE3 NR
+                       VBR VCC GS GSB SWG SWGB TAIL} 64.0]
+    array set line_b $lines_b
+    set y_b 52.0
+    set row_b {
+        {sg13_hv_nmos  11.75 0.5   16  B3    SB     NG}
+        {sg13_hv_nmos  11.75 0.5   8   B2    SB     NG}
+        {sg13_hv_nmos  11.75 0.5   4   B1    SB     NG}
+        {sg13_hv_nmos  11.75 0.5   2   B0    SB     NG}
+        {sg13_hv_nmos  15    0.45  10  ND    B3     CODE3}
+        {sg13_hv_nmos  19    0.45  4   ND    B2     CODE2}
+        {sg13_hv_nmos  20    0.45  2   ND    B1     CODE1}
+        {sg13_hv_nmos  10    0.45  2   ND    B0     CODE0}
+        {sg13_hv_nmos  10    0.45  32  TAIL  ND     GS}
+        {sg13_hv_nmos  10    0.45  32  NR    ND     GSB}
+    }
+    set end_b [mos_row $row_b $y_b 10.0 $lines_b [expr {$y_b - 12.6}]]
 
     # gate resistors and the replica divider
-    # name   x      w    length  lower terminal  lower net  upper net
+    # name   offset  w    length  lower terminal  lower net  upper net
     set resistors {
-        {XRGS   4.0   6    0.7    16.0   GS    SWG}
-        {XRGSB  12.0  6    0.7    16.0   GSB   SWGB}
-        {XRRT   19.0  0.5  7.7    8.0    VCC   VBR}
-        {XRRB   24.0  0.5  49.46  -30.0  VSS   VBR}
+        {XRGS   4.0   6    0.7    56.0   GS    SWG}
+        {XRGSB  12.0  6    0.7    56.0   GSB   SWGB}
+        {XRRT   19.0  0.5  7.7    48.0   VCC   VBR}
+        {XRRB   24.0  0.5  49.46  42.0   VSS   VBR}
     }
     foreach resistor $resistors {
         lassign $resistor name offset w length low lower upper
-        set x [expr {$row_end + $offset}]
+        set x [expr {$end_b + $offset}]
         set yc [expr {$low + $length/2.0 + 0.24}]
         place [device rppd w $w l $length bar 0] $x $yc
         set dx [expr {$w > 2 ? $w/2.0 - 0.5 : 1.2}]
-        tie_aside $x $low [expr {-$dx}] $line($lower)
-        tie_aside $x [expr {$low + $length + 0.48}] $dx $line($upper)
+        tie_aside $x $low [expr {-$dx}] $line_b($lower)
+        tie_aside $x [expr {$low + $length + 0.48}] $dx $line_b($upper)
     }
 
     # replica of the pair's emitters for the dumped current
-    foreach xq [list [expr {$row_end + 42.0}] [expr {$row_end + 78.0}]] {
-        place npn13G2_nx4 $xq $y
-        npn_collector $xq 5.55 $line(VCC) $y
-        npn_base $xq 5.55 $line(VBR) $y
-        set bottom [npn_emitter_down [expr {$xq + 2.775}] [expr {$xq + 2.775}] 32 0.5 $y]
-        set xr [expr {$xq + 2.775 + 16.2}]
-        rect metal3 [expr {$xr-0.4}] [expr {$bottom-0.16}] [expr {$xr}] [lindex $line(NR) 1]
-        stack 3 4 [expr {$xr-0.35}] [expr {[lindex $line(NR) 0]+0.2}] [expr {$xr-0.05}] [expr {[lindex $line(NR) 1]-0.2}]
+    foreach xq [list [expr {$end_b + 46.0}] [expr {$end_b + 82.0}]] {
+        place npn13G2_nx2 $xq $y_b
+        npn_collector $xq 1.85 $line_b(VCC) $y_b
+        npn_base $xq 1.85 $line_b(VBR) $y_b
+        set bottom [npn_emitter_down [expr {$xq + 0.925}] [expr {$xq + 0.925}] 32 0.5 $y_b]
+        set xr [expr {$xq + 0.925 + 16.2}]
+        rect metal3 [expr {$xr-0.4}] [expr {$bottom-0.16}] [expr {$xr}] [lindex $line_b(NR) 1]
+        stack 3 4 [expr {$xr-0.35}] [expr {[lindex $line_b(NR) 0]+0.2}] [expr {$xr-0.05}] [expr {[lindex $line_b(NR) 1]-0.2}]
     }
 
     # -------------------------------------------------------------------------
-    # Capacitors over the lines
+    # Capacitors over band B
     # -------------------------------------------------------------------------
-    set floor 54.0
-    # name  x      width  top net  bottom net
+    set floor 91.0
+    # name  near   offset  width  top net  bottom net
     set capacitors {
-        {XCNT  TAIL  4.0   6    GSB   TAIL}
-        {XCNR  NR    -6.0  6    GS    NR}
-        {XCRB  -     26.0  10   VBR   VSS}
+        {XCNT  TAIL  4.0    6      GSB    TAIL}
+        {XCNR  NR    -6.0   6      GS     NR}
+        {XCK   ND    0.0    7      CODE4  NG}
+        {XCRB  -     34.0   10     VBR    VSS}
     }
     foreach cap $capacitors {
         lassign $cap name near offset cap_width top bottom
-        set x [expr {($near eq "-" ? $row_end : $placed($near)) + $offset}]
+        set x [expr {($near eq "-" ? $end_b : $placed($near)) + $offset}]
         place [device cap_cmim w $cap_width l $cap_width] $x [expr {$floor + $cap_width/2.0 + 0.6}]
-        plate_down $x $floor $line($bottom)
+        plate_down $x $floor $line_b($bottom)
         rect metal6 [expr {$x+2.0}] [expr {$floor - 2.9}] [expr {$x+4.0}] [expr {$floor + 2.3}]
-        top_down [expr {$x+3.0}] [expr {$floor - 1.69}] $line($top)
+        top_down [expr {$x+3.0}] [expr {$floor - 1.69}] $line_b($top)
     }
+    set dac_top [expr {$floor + 11.2}]
 
     # -------------------------------------------------------------------------
-    # Unit array, common centroid
+    # Fine unit array, common centroid, under row A
     # -------------------------------------------------------------------------
     set rows 4
-    set columns 15
-    set x0 10.0
+    set columns 4
+    set x0 14.0
     set pitch 3.4
-    set row_pitch 15.6
-    set tracks {ND B4 B3 B2 B1 B0}
-    set unit [device sg13_hv_nmos w 9 l 0.5 nf 2 conn_gates 1 botc 0 viagate 0]
+    set row_pitch 11.0
+    set uh 2.5
+    set tracks {B3 B2 B1 B0}
+    set unit [device sg13_hv_nmos w [expr {2*$uh}] l 0.5 nf 2 conn_gates 1 botc 0 viagate 0]
 
     set order {}
     foreach group $unit_groups {
@@ -728,12 +783,17 @@ proc draw_tail_dac {} {
         set yr [expr {-10.0 - $r*$row_pitch}]
 
         # gate line, source rail and drain tracks of the row
-        rect metal1 [expr {$x0-2.06}] [expr {$yr+4.52}] [expr {$x_last+0.88}] [expr {$yr+5.2}]
-        stack 1 3 [expr {$x0-2.0}] [expr {$yr+4.6}] [expr {$x0-1.6}] [expr {$yr+5.1}]
-        rect metal1 [expr {$x0-3.6}] [expr {$yr-6.1}] [expr {$x_last+1.2}] [expr {$yr-5.4}]
-        for {set k 0} {$k < 6} {incr k} {
-            set t [expr {$yr + 5.6 + $k*0.7}]
-            rect metal4 [expr {$x0-1.2}] $t [expr {$x_riser + 6*1.2}] [expr {$t+0.45}]
+        rect metal1 [expr {$x0-2.06}] [expr {$yr+$uh+0.02}] [expr {$x_last+0.88}] [expr {$yr+$uh+0.7}]
+        stack 1 3 [expr {$x0-2.0}] [expr {$yr+$uh+0.1}] [expr {$x0-1.6}] [expr {$yr+$uh+0.6}]
+        rect metal1 [expr {$x0-3.6}] [expr {$yr-$uh-1.6}] [expr {$x_last+1.2}] [expr {$yr-$uh-0.9}]
+        foreach c {0 3} {
+            set xt [expr {$x0 + $c*$pitch + 1.7}]
+            rect ptap [expr {$xt-0.45}] [expr {$yr-$uh-1.7}] [expr {$xt+0.45}] [expr {$yr-$uh-0.9}]
+            rect ptapc [expr {$xt-0.25}] [expr {$yr-$uh-1.5}] [expr {$xt+0.25}] [expr {$yr-$uh-1.1}]
+        }
+        for {set k 0} {$k < [llength $tracks]} {incr k} {
+            set t [expr {$yr + $uh + 1.1 + $k*0.7}]
+            rect metal4 [expr {$x0-1.2}] $t [expr {$x_riser + [llength $tracks]*1.2}] [expr {$t+0.45}]
             set xk [expr {$x_riser + $k*1.2}]
             stack 4 5 [expr {$xk+0.3}] [expr {$t+0.125}] [expr {$xk+0.5}] [expr {$t+0.325}]
         }
@@ -747,56 +807,61 @@ proc draw_tail_dac {} {
             stack 2 3 [expr {$x+0.78}] [expr {$yr-0.3}] [expr {$x+0.98}] [expr {$yr+0.3}]
             rect metal3 [expr {$x-1.04}] [expr {$yr-0.36}] [expr {$x+1.04}] [expr {$yr+0.36}]
             set k [lsearch $tracks $net]
-            set t [expr {$yr + 5.6 + $k*0.7}]
+            set t [expr {$yr + $uh + 1.1 + $k*0.7}]
             rect metal3 [expr {$x+0.72}] $yr [expr {$x+1.04}] [expr {$t+0.45}]
             stack 3 4 [expr {$x+0.78}] [expr {$t+0.125}] [expr {$x+0.98}] [expr {$t+0.325}]
-            rect metal1 [expr {$x-0.15}] [expr {$yr-5.6}] [expr {$x+0.15}] [expr {$yr-4.525}]
+            rect metal1 [expr {$x-0.15}] [expr {$yr-$uh-1.1}] [expr {$x+0.15}] [expr {$yr-$uh-0.025}]
         }
     }
-    set y_top [expr {-10.0}]
+    set y_top -10.0
     set y_bottom [expr {-10.0 - ($rows-1)*$row_pitch}]
 
     # rows joined: gates on Metal3 at the left, rails on Metal1 further left,
     # tracks on Metal5 at the right, each up to its line
-    rect metal3 [expr {$x0-2.06}] [expr {$y_bottom+4.54}] [expr {$x0-1.54}] [expr {$y_top+5.16}]
-    stack 3 5 [expr {$x0-2.0}] [expr {$y_top+5.6}] [expr {$x0-1.6}] [expr {$y_top+6.0}]
-    rect metal3 [expr {$x0-2.06}] [expr {$y_top+4.54}] [expr {$x0-1.54}] [expr {$y_top+6.06}]
-    rect metal5 [expr {$x0-2.1}] [expr {$y_top+5.5}] [expr {$x0-1.5}] [lindex $line(NG) 1]
-    stack 4 5 [expr {$x0-2.0}] [expr {[lindex $line(NG) 0]+0.2}] [expr {$x0-1.6}] [expr {[lindex $line(NG) 1]-0.2}]
-    rect metal1 [expr {$x0-3.6}] [expr {$y_bottom-6.1}] [expr {$x0-3.0}] [expr {$y_top-5.4}]
-    stack 1 5 [expr {$x0-3.5}] [expr {$y_top-6.0}] [expr {$x0-3.1}] [expr {$y_top-5.5}]
-    rect metal5 [expr {$x0-3.66}] [expr {$y_top-6.06}] [expr {$x0-3.04}] [lindex $line(VSS) 1]
-    stack 4 5 [expr {$x0-3.5}] [expr {[lindex $line(VSS) 0]+0.2}] [expr {$x0-3.1}] [expr {[lindex $line(VSS) 1]-0.2}]
-    foreach net $tracks k {0 1 2 3 4 5} {
+    rect metal3 [expr {$x0-2.06}] [expr {$y_bottom+$uh+0.04}] [expr {$x0-1.54}] [expr {$y_top+$uh+0.66}]
+    stack 3 5 [expr {$x0-2.0}] [expr {$y_top+$uh+1.0}] [expr {$x0-1.6}] [expr {$y_top+$uh+1.4}]
+    rect metal3 [expr {$x0-2.06}] [expr {$y_top+$uh+0.04}] [expr {$x0-1.54}] [expr {$y_top+$uh+1.46}]
+    rect metal5 [expr {$x0-2.1}] [expr {$y_top+$uh+0.9}] [expr {$x0-1.5}] [lindex $line_a(NG) 1]
+    stack 4 5 [expr {$x0-2.0}] [expr {[lindex $line_a(NG) 0]+0.2}] [expr {$x0-1.6}] [expr {[lindex $line_a(NG) 1]-0.2}]
+    rect metal1 [expr {$x0-3.6}] [expr {$y_bottom-$uh-1.6}] [expr {$x0-3.0}] [expr {$y_top-$uh-0.9}]
+    stack 1 5 [expr {$x0-3.5}] [expr {$y_top-$uh-1.5}] [expr {$x0-3.1}] [expr {$y_top-$uh-1.0}]
+    rect metal5 [expr {$x0-3.66}] [expr {$y_top-$uh-1.56}] [expr {$x0-3.04}] [lindex $line_a(VSS) 1]
+    stack 4 5 [expr {$x0-3.5}] [expr {[lindex $line_a(VSS) 0]+0.2}] [expr {$x0-3.1}] [expr {[lindex $line_a(VSS) 1]-0.2}]
+    foreach net $tracks k {0 1 2 3} {
         set xk [expr {$x_riser + $k*1.2}]
-        rect metal5 $xk [expr {$y_bottom+5.5}] [expr {$xk+0.8}] [lindex $line($net) 1]
-        stack 4 5 [expr {$xk+0.2}] [expr {[lindex $line($net) 0]+0.2}] [expr {$xk+0.6}] [expr {[lindex $line($net) 1]-0.2}]
-    }
-
-    # substrate taps on every source rail, within 20 um of every unit (LU.b)
-    for {set r 0} {$r < $rows} {incr r} {
-        set yr [expr {-10.0 - $r*$row_pitch}]
-        foreach c {0 5 10 14} {
-            set xt [expr {$x0 + $c*$pitch + 1.7}]
-            rect ptap [expr {$xt-0.45}] [expr {$yr-6.2}] [expr {$xt+0.45}] [expr {$yr-5.4}]
-            rect ptapc [expr {$xt-0.25}] [expr {$yr-6.0}] [expr {$xt+0.25}] [expr {$yr-5.6}]
-        }
+        rect metal5 $xk [expr {$y_bottom+$uh+1.0}] [expr {$xk+0.8}] [lindex $line_b($net) 1]
+        stack 4 5 [expr {$xk+0.2}] [expr {[lindex $line_b($net) 0]+0.2}] [expr {$xk+0.6}] [expr {[lindex $line_b($net) 1]-0.2}]
     }
 
     # -------------------------------------------------------------------------
-    # Pins
+    # Bands joined at the left on Metal5, then pins
     # -------------------------------------------------------------------------
-    # the tail leaves upwards beside the steering pair, the rest at the left
+    set x 2.0
+    foreach net {VSS ND NG SB VCC CODE4} {
+        lassign $line_a($net) a1 a2
+        lassign $line_b($net) b1 b2
+        rect metal5 $x [expr {$a1+0.1}] [expr {$x+0.8}] [expr {$b2-0.1}]
+        stack 4 5 [expr {$x+0.2}] [expr {$a1+0.2}] [expr {$x+0.6}] [expr {$a2-0.2}]
+        stack 4 5 [expr {$x+0.2}] [expr {$b1+0.2}] [expr {$x+0.6}] [expr {$b2-0.2}]
+        set x [expr {$x + 1.2}]
+    }
+
     set dac_tail_x [expr {round($placed(TAIL))}]
-    set pins [list TAIL $dac_tail_x SWG 0 SWGB 0 CODE4 0 CODE3 0 CODE2 0 CODE1 0 \
-                  CODE0 0 IREF 0 VCC 0 VSS 0]
-    foreach {net x} $pins {
-        lassign $line($net) y1 y2
+    set dac_pins {}
+    foreach {net band} {IREF a VCC a VSS a CODE4 a CODE3 b CODE2 b CODE1 b CODE0 b
+                        SWG b SWGB b} {
+        set span [set line_${band}($net)]
+        lappend dac_pins $net 0 $span
+    }
+    lappend dac_pins TAIL $dac_tail_x $line_b(TAIL)
+    foreach {net x span} $dac_pins {
+        lassign $span y1 y2
         lappend landings [list [expr {$x+0.5}] $y1 [expr {$x+1.0}] $y2]
     }
-    draw_lines [array get line]
-    foreach {net x} $pins {
-        lassign $line($net) y1 y2
+    draw_lines $lines_a
+    draw_lines $lines_b
+    foreach {net x span} $dac_pins {
+        lassign $span y1 y2
         pin $net metal4 $x $y1 [expr {$x+1.0}] $y2
     }
 }
@@ -807,13 +872,14 @@ proc draw_tail_dac {} {
 # The DAC lies at the bottom, the pair above its steering switch and the
 # balun at the pair's left, so that their collector lines meet end to end.
 proc draw_lemqa_core {} {
-    global dac_tail_x pair_tank_pin
+    global dac_tail_x dac_top dac_pins pair_tank_pin pair_tail
     cellname create lemqa_core
     load lemqa_core
-    set pair_x $dac_tail_x
-    set pair_y 78.0
-    set balun_x 30.0
-    set pair_left [expr {$pair_x - 3.5*7.5 - 3.0}]
+    lassign $pair_tail tail_x tail_bottom
+    set pair_x [expr {$dac_tail_x - $tail_x}]
+    set pair_y [expr {ceil($dac_top - $tail_bottom + 2.0)}]
+    set balun_x [expr {$pair_x - 116.0}]
+    set pair_left [expr {$pair_x - 14.25}]
 
     place tail_dac 0 0
     place sro_pair $pair_x $pair_y
@@ -825,19 +891,28 @@ proc draw_lemqa_core {} {
         rect metal4 [expr {$balun_x+79.0}] [expr {$pair_y+$y1}] [expr {$pair_left+1.0}] [expr {$pair_y+$y2}]
     }
 
-    # tail from the DAC's tail line up to the pair's tail bus
-    set tail_line {50.4 51.2}
-    rect metal3 $pair_x [lindex $tail_line 0] [expr {$pair_x+1.0}] [expr {$pair_y-10.2}]
-    stack 3 4 [expr {$pair_x+0.2}] [expr {[lindex $tail_line 0]+0.2}] [expr {$pair_x+0.8}] [expr {[lindex $tail_line 1]-0.2}]
+    # tail from the DAC's tail line up to the pair's tail strap
+    foreach {net x span} $dac_pins {
+        if {$net eq "TAIL"} { set tail_line $span }
+    }
+    rect metal3 [expr {$dac_tail_x-0.46}] [lindex $tail_line 0] [expr {$dac_tail_x+0.46}] [expr {$pair_y+$tail_bottom+0.5}]
+    stack 3 4 [expr {$dac_tail_x-0.4}] [expr {[lindex $tail_line 0]+0.2}] [expr {$dac_tail_x+0.4}] [expr {[lindex $tail_line 1]-0.2}]
 
     # supplies: Metal5 straps from the pair's and the balun's lines down to
-    # the DAC's (VCC at 42.0 um, VSS at 24.0 um)
+    # the DAC's
+    foreach {net x span} $dac_pins {
+        if {$net eq "VCC"} { set vcc_low [lindex $span 0] }
+        if {$net eq "VSS"} { set vss_low [lindex $span 0] }
+    }
     # x      from (height of a line above)   to (DAC line)
     set straps [list \
-        [list [expr {$pair_x+44.0}]  [expr {$pair_y+24.0}]  42.0] \
-        [list [expr {$pair_x+46.0}]  [expr {$pair_y+18.0}]  24.0] \
-        [list [expr {$balun_x-4.4}]  [expr {$pair_y+18.6}]  42.0] \
-        [list [expr {$balun_x-2.0}]  [expr {$pair_y+21.4}]  24.0]]
+        [list [expr {$pair_x+44.0}]  [expr {$pair_y+24.0}]  $vcc_low] \
+        [list [expr {$pair_x+46.0}]  [expr {$pair_y+18.0}]  $vss_low] \
+        [list [expr {$balun_x-4.4}]  [expr {$pair_y+18.6}]  $vcc_low] \
+        [list [expr {$balun_x-2.0}]  [expr {$pair_y+21.4}]  $vss_low]]
+    foreach {low} [list $vcc_low $vss_low] {
+        rect metal4 [expr {$balun_x-5.0}] $low 1.0 [expr {$low+0.8}]
+    }
     foreach strap $straps {
         lassign $strap x high low
         rect metal5 [expr {$x-0.4}] [expr {$low+0.1}] [expr {$x+0.4}] [expr {$high+0.7}]
@@ -854,13 +929,11 @@ proc draw_lemqa_core {} {
         TP   metal6 [list [expr {$pair_x+$near}] [expr {$pair_y+$low}] [expr {$pair_x+$far}] [expr {$pair_y+$high}]] \
         TN   metal6 [list [expr {$pair_x-$far}] [expr {$pair_y+$low}] [expr {$pair_x-$near}] [expr {$pair_y+$high}]] \
         DMP  metal3 [list [expr {$pair_x+54.84}] [expr {$pair_y+25.0}] [expr {$pair_x+55.16}] [expr {$pair_y+26.0}]]]
-    set index 0
-    foreach net {VSS - - - - - - CODE0 CODE1 CODE2 CODE3 CODE4 - - IREF VCC - - - - SWG SWGB} {
-        if {$net ne "-"} {
-            set y1 [expr {24.0 + 1.2*$index}]
-            lappend pins $net metal4 [list 0 $y1 1.0 [expr {$y1+0.8}]]
+    foreach {net x span} $dac_pins {
+        if {$net ne "TAIL"} {
+            lassign $span y1 y2
+            lappend pins $net metal4 [list $x $y1 [expr {$x+1.0}] $y2]
         }
-        incr index
     }
     foreach {net layer box} $pins {
         lassign $box x1 y1 x2 y2

@@ -1,5 +1,5 @@
 * ============================================================================
-* output_buffer.sp   emitter followers from the tank to OUTP/OUTN
+* output_buffer.sp   emitter followers with driven sinks
 * ============================================================================
 
 .subckt output_buffer TP TN OUTP OUTN VCC VSS
@@ -7,32 +7,54 @@
 * ----------------------------------------------------------------------------
 * Followers
 * ----------------------------------------------------------------------------
-* Without base resistance the followers show a negative input resistance at
-* 60 GHz into their capacitive load, worst at ff_cold. About 95 ohm keeps it
-* positive there. It also peaks the output, so it costs little gain at tt.
-XRGP    TP   BASEP  VSS  rppd  w=4u  l=1.2u
-XRGN    TN   BASEN  VSS  rppd  w=4u  l=1.2u
+* A follower into a capacitive load shows a negative input resistance at
+* 60 GHz, worst at ff_cold. About 120 ohm in each base keeps it near
+* -2 kohm there and positive at tt and the ss corners. Nx=2 leaves room in the
+* tank load for the sink drive below.
+XRGP    TP     BASEP  VSS  rppd      w=4u  l=1.6u
+XRGN    TN     BASEN  VSS  rppd      w=4u  l=1.6u
 
-* Nx=4 is the knee of 60 GHz gain into about 50 fF.
-XQP     VCC  BASEP  OUTP  VSS  npn13G2  Nx=4
-XQN     VCC  BASEN  OUTN  VSS  npn13G2  Nx=4
+XQP     VCC    BASEP  OUTP  VSS  npn13G2  Nx=2
+XQN     VCC    BASEN  OUTN  VSS  npn13G2  Nx=2
 
 * ----------------------------------------------------------------------------
 * Sinks
 * ----------------------------------------------------------------------------
-* Plain rppd, because it still sinks at the 0.53 V emitter level of ss_cold.
-* About 2 mA a side at tt: a follower slews on its falling edge once its
-* sink falls short of C*w*A into about 50 fF, and at 1.25 mA a side that set
-* in near 75 mV a side and took 0.3 dB at a 100 mV output (0.1 dB now).
-XRP     OUTP VSS VSS  rppd  w=3u  l=3.6u
-XRN     OUTN VSS VSS  rppd  w=3u  l=3.6u
+* Each sink base is driven from the opposite tank side through 12 fF, so a
+* sink pulls hardest while its own output falls. A fixed sink must carry
+* C*w*A, about 2.4 mA into 50 fF at 125 mV a side, or the falling edge
+* slews. The driven sink also removes the 310 ohm resistor that loaded each
+* output. Nx=1 keeps the collector load near 4 fF (7 fF for Nx=2).
+XCKP    TN     SINKBP  cap_cmim  w=2.83u  l=2.83u
+XCKN    TP     SINKBN  cap_cmim  w=2.83u  l=2.83u
+XRBP    REF    SINKBP  VSS  rppd      w=1u  l=4u
+XRBN    REF    SINKBN  VSS  rppd      w=1u  l=4u
+
+XQSP    OUTP   SINKBP  SINKEP  VSS  npn13G2  Nx=1
+XQSN    OUTN   SINKBN  SINKEN  VSS  npn13G2  Nx=1
+XRSP    SINKEP VSS     VSS  rppd      w=4u  l=0.3u
+XRSN    SINKEN VSS     VSS  rppd      w=4u  l=0.3u
+
+* ----------------------------------------------------------------------------
+* Sink reference
+* ----------------------------------------------------------------------------
+* About 0.18 mA, scaled up by the emitter resistor ratio to about 1.8 mA a
+* sink at tt. The sink emitters sit only 50 to 90 mV above VSS, because at
+* ss_cold the outputs swing down to about 0.38 V.
+XRREF   VCC    REF     VSS  rppd      w=1u  l=10.5u
+XQREF   REF    REF     EREF  VSS  npn13G2  Nx=1
+XRER    EREF   VSS     VSS  rppd      w=1u  l=3.8u
+XCREF   REF    VSS     cap_cmim  w=8u  l=8u
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-CWTP    TP    VSS  2f
-CWTN    TN    VSS  2f
-CWOP    OUTP  VSS  3f
-CWON    OUTN  VSS  3f
+CWTP    TP      VSS  2f
+CWTN    TN      VSS  2f
+CWOP    OUTP    VSS  3f
+CWON    OUTN    VSS  3f
+CWSBP   SINKBP  VSS  1f
+CWSBN   SINKBN  VSS  1f
+CWREF   REF     VSS  1f
 
 .ends output_buffer

@@ -29,25 +29,24 @@ XCFN  TP   BN       cap_cmim w=5.1u  l=5.1u
 * saturated swing at ff_cold and code 31
 XCX   TP   TN       cap_cmim w=6.95u l=6.95u
 
+* Two npn13G2 a side, not four. Four ran far below peak fT, and at ss_hot
+* the tail needed nearly four times the current of tt for 30 dB; with two at
+* twice the density it needs under three times.
 XQP1  TP   BP   EP1 VSS npn13G2 Nx=1
 XQP2  TP   BP   EP2 VSS npn13G2 Nx=1
-XQP3  TP   BP   EP3 VSS npn13G2 Nx=1
-XQP4  TP   BP   EP4 VSS npn13G2 Nx=1
 XQN1  TN   BN   EN1 VSS npn13G2 Nx=1
 XQN2  TN   BN   EN2 VSS npn13G2 Nx=1
-XQN3  TN   BN   EN3 VSS npn13G2 Nx=1
-XQN4  TN   BN   EN4 VSS npn13G2 Nx=1
 
-* emitter degeneration, equal values; the receiver benches read the tail
-* current from the sum of their drops
-XREP1 EP1  TAIL VSS rppd     w=8u l=0.5u
-XREP2 EP2  TAIL VSS rppd     w=8u l=0.5u
-XREP3 EP3  TAIL VSS rppd     w=8u l=0.5u
-XREP4 EP4  TAIL VSS rppd     w=8u l=0.5u
-XREN1 EN1  TAIL VSS rppd     w=8u l=0.5u
-XREN2 EN2  TAIL VSS rppd     w=8u l=0.5u
-XREN3 EN3  TAIL VSS rppd     w=8u l=0.5u
-XREN4 EN4  TAIL VSS rppd     w=8u l=0.5u
+* Each emitter resistor is split in two equal halves, so the receiver
+* benches still read the tail current from the summed drops at EP1 to EN4.
+XREP1 EP1  EP3  VSS rppd     w=32u l=0.5u
+XREP3 EP3  TAIL VSS rppd     w=32u l=0.5u
+XREP2 EP2  EP4  VSS rppd     w=32u l=0.5u
+XREP4 EP4  TAIL VSS rppd     w=32u l=0.5u
+XREN1 EN1  EN3  VSS rppd     w=32u l=0.5u
+XREN3 EN3  TAIL VSS rppd     w=32u l=0.5u
+XREN2 EN2  EN4  VSS rppd     w=32u l=0.5u
+XREN4 EN4  TAIL VSS rppd     w=32u l=0.5u
 
 * -----------------------------------------------------------------------------
 * Quench damper

@@ -5,7 +5,7 @@
 .subckt tail_dac TAIL SWG SWGB CODE4 CODE3 CODE2 CODE1 CODE0 IREF VCC VSS
 
 * reference gain of eight
-* The unit gates add up to about 3 pF. Fed from IREF alone the first cut's
+* The unit gates add up to about 5 pF. Fed from IREF alone the first cut's
 * 1 um units took some 70 ns to settle after power-up, so the units are 0.5 um
 * long and IREF is mirrored up eight times first.
 XMR0  IREF IREF VSS VSS sg13_hv_nmos w=12u l=0.5u ng=2 as=3.06e-12 ad=2.04e-12 ps=18.12u pd=12.68u
@@ -13,9 +13,22 @@ XMR1  PD   IREF VSS VSS sg13_hv_nmos w=96u l=0.5u ng=8 as=21.4e-12 ad=16.3e-12 p
 XMP0  PD   PD   VCC VCC sg13_hv_pmos w=160u l=0.45u ng=16 as=27.2e-12 ad=27.2e-12 ps=180u pd=180u
 XMP1  NG   PD   VCC VCC sg13_hv_pmos w=160u l=0.45u ng=16 as=27.2e-12 ad=27.2e-12 ps=180u pd=180u
 
-* reference diode at 800 uA; 170/0.5 um sets an 18 um unit near 75 uA at tt,
-* at half the old density, so the units keep saturation at ss_hot
-XMD   NG   NG   VSS VSS sg13_hv_nmos w=170u l=0.5u ng=20 as=37.4e-12 ad=32.3e-12 ps=225u pd=178u
+* hot boost
+* At 85 C the slow HBTs need about 1.7 times the PTAT current for the same
+* gain, while tt and the cold corners need none. IREF across XRP gives a
+* PTAT level that meets an npn13G2 Vbe just above 27 C at tt, and the
+* excess over Vbe across XRE is mirrored six times into the reference diode.
+* The level rises with rppd at res_wcs, which adds to the boost at ss_hot.
+XMPR  VP   PD   VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 as=5.3p ad=3.8p ps=21.06u pd=20.76u
+XRP   VP   VSS  VSS rppd     w=0.5u l=15.5u
+XQB   YB   VP   EB  VSS npn13G2 Nx=1
+XRE   EB   VSS  VSS rppd     w=1u   l=4.2u
+XMPY  YB   YB   VCC VCC sg13_hv_pmos w=40u l=0.45u ng=4 as=8.86p ad=7.6p ps=43.82u pd=43.52u
+XMPB  NG   YB   VCC VCC sg13_hv_pmos w=240u l=0.45u ng=24 as=46.3p ad=45.6p ps=251.6u pd=251.3u
+
+* reference diode at 800 uA; a 10/0.5 um unit carries about 17 uA at tt,
+* at a density that keeps the units saturated under the 0.2 V left at ss_hot
+XMD   NG   NG   VSS VSS sg13_hv_nmos w=408u l=0.5u ng=24 as=80.07p ad=77.52p ps=417.4u pd=417.1u
 
 * steering switch, on-phase to TAIL, quench to a replica of the pair's emitters
 * Both drains sit at the same level, so the two halves are alike and the tail
@@ -33,66 +46,86 @@ XRGSB SWGB GSB  VSS rppd w=6u l=0.7u
 XCNT  GSB  TAIL     cap_cmim w=6u   l=6u
 XCNR  GS   NR       cap_cmim w=6u   l=6u
 
-* dump replica: the pair's base ratio, two npn13G2 of four emitters at the
+* dump replica: the pair's base ratio, two npn13G2 of two emitters at the
 * pair's current density and degeneration
 XRRT  VCC  VBR  VSS rppd     w=0.5u l=7.7u
 XRRB  VBR  VSS  VSS rppd     w=0.5u l=49.46u
 XCRB  VBR  VSS      cap_cmim w=10u  l=10u
-XQR1  VCC  VBR  ER1 VSS npn13G2 Nx=4
-XQR2  VCC  VBR  ER2 VSS npn13G2 Nx=4
+XQR1  VCC  VBR  ER1 VSS npn13G2 Nx=2
+XQR2  VCC  VBR  ER2 VSS npn13G2 Nx=2
 XRER1 ER1  NR   VSS rppd     w=32u  l=0.5u
 XRER2 ER2  NR   VSS rppd     w=32u  l=0.5u
 
-* base current, 8 units in one device, since it is not trimmed
-XMB     ND   NG    VSS  VSS sg13_hv_nmos w=144u l=0.5u ng=16 as=28.7e-12 ad=27.4e-12 ps=159.4u pd=150.1u
+* base, 70 units in one device, since it is not trimmed
+XMB     ND   NG    VSS  VSS sg13_hv_nmos w=696u l=0.5u ng=58 as=134p ad=132.2p ps=718.3u pd=718u
 
-* Bit 4 adds a range segment of 36 units, not 16. The fine bits cover
-* ff_cold and tt below it and the slow corners need the upper range, so
-* codes 15 and 16 are some 10 dB apart.
-XMU4_1  B4   NG    VSS  VSS sg13_hv_nmos w=54u l=0.5u ng=6 as=11.6e-12 ad=10.3e-12 ps=65.58u pd=56.28u
-XMU4_2  B4   NG    VSS  VSS sg13_hv_nmos w=54u l=0.5u ng=6 as=11.6e-12 ad=10.3e-12 ps=65.58u pd=56.28u
-XMU4_3  B4   NG    VSS  VSS sg13_hv_nmos w=54u l=0.5u ng=6 as=11.6e-12 ad=10.3e-12 ps=65.58u pd=56.28u
-XMU4_4  B4   NG    VSS  VSS sg13_hv_nmos w=54u l=0.5u ng=6 as=11.6e-12 ad=10.3e-12 ps=65.58u pd=56.28u
-XMU4_5  B4   NG    VSS  VSS sg13_hv_nmos w=54u l=0.5u ng=6 as=11.6e-12 ad=10.3e-12 ps=65.58u pd=56.28u
-XMU4_6  B4   NG    VSS  VSS sg13_hv_nmos w=54u l=0.5u ng=6 as=11.6e-12 ad=10.3e-12 ps=65.58u pd=56.28u
-XMU4_7  B4   NG    VSS  VSS sg13_hv_nmos w=54u l=0.5u ng=6 as=11.6e-12 ad=10.3e-12 ps=65.58u pd=56.28u
-XMU4_8  B4   NG    VSS  VSS sg13_hv_nmos w=54u l=0.5u ng=6 as=11.6e-12 ad=10.3e-12 ps=65.58u pd=56.28u
-XMU4_9  B4   NG    VSS  VSS sg13_hv_nmos w=54u l=0.5u ng=6 as=11.6e-12 ad=10.3e-12 ps=65.58u pd=56.28u
-XMU4_10 B4   NG    VSS  VSS sg13_hv_nmos w=54u l=0.5u ng=6 as=11.6e-12 ad=10.3e-12 ps=65.58u pd=56.28u
-XMU4_11 B4   NG    VSS  VSS sg13_hv_nmos w=54u l=0.5u ng=6 as=11.6e-12 ad=10.3e-12 ps=65.58u pd=56.28u
-XMU4_12 B4   NG    VSS  VSS sg13_hv_nmos w=54u l=0.5u ng=6 as=11.6e-12 ad=10.3e-12 ps=65.58u pd=56.28u
-XMS4    ND   CODE4 B4   VSS sg13_hv_nmos w=480u l=0.45u ng=32 as=9.12e-11 ad=1.63e-10 ps=492.2u pd=981.8u
+* Bit 4 adds a segment of 44 units and raises the weight of bits 0 to 3
+* about 3.2 times. Below code 16 the fine step suits the steep gain of
+* ff_cold and tt, and above it the larger step spans the 12 dB that ss_cold
+* and ss_hot need.
+XMU4_1  B4   NG    VSS  VSS sg13_hv_nmos w=222u l=0.5u ng=20 as=43.84p ad=42.18p ps=229.9u pd=229.6u
+XMU4_2  B4   NG    VSS  VSS sg13_hv_nmos w=222u l=0.5u ng=20 as=43.84p ad=42.18p ps=229.9u pd=229.6u
+XMS4    ND   C4D   B4   VSS sg13_hv_nmos w=240u l=0.45u ng=16 as=47.85p ad=45.6p ps=246.4u pd=246.1u
 
-* bit 3, 8 units behind one switch
-XMU3_1  B3   NG    VSS  VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=4.77e-12 ad=3.42e-12 ps=28.06u pd=18.76u
-XMU3_2  B3   NG    VSS  VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=4.77e-12 ad=3.42e-12 ps=28.06u pd=18.76u
-XMU3_3  B3   NG    VSS  VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=4.77e-12 ad=3.42e-12 ps=28.06u pd=18.76u
-XMU3_4  B3   NG    VSS  VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=4.77e-12 ad=3.42e-12 ps=28.06u pd=18.76u
-XMU3_5  B3   NG    VSS  VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=4.77e-12 ad=3.42e-12 ps=28.06u pd=18.76u
-XMU3_6  B3   NG    VSS  VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=4.77e-12 ad=3.42e-12 ps=28.06u pd=18.76u
-XMU3_7  B3   NG    VSS  VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=4.77e-12 ad=3.42e-12 ps=28.06u pd=18.76u
-XMU3_8  B3   NG    VSS  VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=4.77e-12 ad=3.42e-12 ps=28.06u pd=18.76u
-XMS3    ND   CODE3 B3   VSS sg13_hv_nmos w=240u l=0.45u ng=16 as=4.56e-11 ad=8.16e-11 ps=246.1u pd=490.9u
+* CODE4 driver
+* A kit buf_1 on VDD took about 10 ns to swing the 2 pF of the two CODE4
+* switches, so the tail took five periods to follow a change of bit 4 at
+* ss_hot. Two hv inverters on VCC drive them instead, and the VCC swing
+* lets both switches be smaller.
+XMI1N   C4B  CODE4 VSS  VSS sg13_hv_nmos w=48u l=0.45u ng=4 as=10.92p ad=9.12p ps=49.82u pd=49.52u
+XMI1P   C4B  CODE4 VCC  VCC sg13_hv_pmos w=16u l=0.45u ng=2 as=4.24p ad=3.04p ps=17.06u pd=16.76u
+XMI2N   C4D  C4B   VSS  VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=9.1p ad=7.6p ps=41.82u pd=41.52u
+XMI2P   C4D  C4B   VCC  VCC sg13_hv_pmos w=120u l=0.45u ng=12 as=24.3p ad=22.8p ps=124.9u pd=124.6u
 
-* bit 2, 4 units behind one switch
-XMU2_1  B2   NG    VSS  VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=4.77e-12 ad=3.42e-12 ps=28.06u pd=18.76u
-XMU2_2  B2   NG    VSS  VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=4.77e-12 ad=3.42e-12 ps=28.06u pd=18.76u
-XMU2_3  B2   NG    VSS  VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=4.77e-12 ad=3.42e-12 ps=28.06u pd=18.76u
-XMU2_4  B2   NG    VSS  VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=4.77e-12 ad=3.42e-12 ps=28.06u pd=18.76u
-XMS2    ND   CODE2 B2   VSS sg13_hv_nmos w=120u l=0.45u ng=8 as=2.28e-11 ad=4.08e-11 ps=123u pd=245.4u
+* The second unit group of each bit (XMV) shares the bit's switch and
+* returns through XMSB, which bit 4 turns on. One source switch stands in
+* for four series switches; its drop costs the group up to 6 %, which the
+* weight of the group allows for.
+XMSB    SB   C4D   VSS  VSS sg13_hv_nmos w=320u l=0.45u ng=16 as=63.8p ad=60.8p ps=326.4u pd=326.1u
 
-* bit 1, 2 units behind one switch
-XMU1_1  B1   NG    VSS  VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=4.77e-12 ad=3.42e-12 ps=28.06u pd=18.76u
-XMU1_2  B1   NG    VSS  VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=4.77e-12 ad=3.42e-12 ps=28.06u pd=18.76u
-XMS1    ND   CODE1 B1   VSS sg13_hv_nmos w=60u l=0.45u ng=4 as=1.14e-11 ad=2.04e-11 ps=61.52u pd=122.7u
+* A change of bit 4 turns many units on or off at once, and their channel
+* charge pulls NG by about 20 mV at ff_cold. XCK returns about the same
+* charge from the CODE4 edge, so NG needs less time to recover.
+XCK     CODE4 NG        cap_cmim w=7u l=7u
 
-* bit 0, 1 unit behind one switch
-XMU0_1  B0   NG    VSS  VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=4.77e-12 ad=3.42e-12 ps=28.06u pd=18.76u
-XMS0    ND   CODE0 B0   VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=5.7e-12 ad=1.02e-11 ps=30.76u pd=61.36u
+* Bit switches are about 5.7 um for each unit behind them, so every bit
+* drops the same voltage.
+* bit 3
+XMU3_1  B3   NG    VSS  VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.65p ad=1.9p ps=11.06u pd=10.76u
+XMU3_2  B3   NG    VSS  VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.65p ad=1.9p ps=11.06u pd=10.76u
+XMU3_3  B3   NG    VSS  VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.65p ad=1.9p ps=11.06u pd=10.76u
+XMU3_4  B3   NG    VSS  VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.65p ad=1.9p ps=11.06u pd=10.76u
+XMU3_5  B3   NG    VSS  VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.65p ad=1.9p ps=11.06u pd=10.76u
+XMU3_6  B3   NG    VSS  VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.65p ad=1.9p ps=11.06u pd=10.76u
+XMU3_7  B3   NG    VSS  VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.65p ad=1.9p ps=11.06u pd=10.76u
+XMU3_8  B3   NG    VSS  VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.65p ad=1.9p ps=11.06u pd=10.76u
+XMV3    B3   NG    SB   VSS  sg13_hv_nmos w=188u l=0.5u ng=16 as=37.48p ad=35.72p ps=194.4u pd=194.1u
+XMS3    ND   CODE3 B3   VSS  sg13_hv_nmos w=150u l=0.45u ng=10 as=30.75p ad=28.5p ps=154.1u pd=153.8u
+
+* bit 2
+XMU2_1  B2   NG    VSS  VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.65p ad=1.9p ps=11.06u pd=10.76u
+XMU2_2  B2   NG    VSS  VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.65p ad=1.9p ps=11.06u pd=10.76u
+XMU2_3  B2   NG    VSS  VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.65p ad=1.9p ps=11.06u pd=10.76u
+XMU2_4  B2   NG    VSS  VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.65p ad=1.9p ps=11.06u pd=10.76u
+XMV2    B2   NG    SB   VSS  sg13_hv_nmos w=94u l=0.5u ng=8 as=19.62p ad=17.86p ps=97.34u pd=97.04u
+XMS2    ND   CODE2 B2   VSS  sg13_hv_nmos w=76u l=0.45u ng=4 as=17.29p ad=14.44p ps=77.82u pd=77.52u
+
+* bit 1
+XMU1_1  B1   NG    VSS  VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.65p ad=1.9p ps=11.06u pd=10.76u
+XMU1_2  B1   NG    VSS  VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.65p ad=1.9p ps=11.06u pd=10.76u
+XMV1    B1   NG    SB   VSS  sg13_hv_nmos w=47u l=0.5u ng=4 as=10.69p ad=8.93p ps=48.82u pd=48.52u
+XMS1    ND   CODE1 B1   VSS  sg13_hv_nmos w=40u l=0.45u ng=2 as=10.6p ad=7.6p ps=41.06u pd=40.76u
+
+* bit 0
+XMU0_1  B0   NG    VSS  VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.65p ad=1.9p ps=11.06u pd=10.76u
+XMV0    B0   NG    SB   VSS  sg13_hv_nmos w=23.5u l=0.5u ng=2 as=6.228p ad=4.465p ps=24.56u pd=24.26u
+XMS0    ND   CODE0 B0   VSS  sg13_hv_nmos w=20u l=0.45u ng=2 as=5.3p ad=3.8p ps=21.06u pd=20.76u
 
 * estimated wire loads
 XWND  ND   VSS cparasitic c=30f
 XWREF NG   VSS cparasitic c=30f
+XWSB  SB   VSS cparasitic c=10f
+XWC4  C4D  VSS cparasitic c=10f
 XWT   TAIL VSS cparasitic c=4f
 XWNR  NR   VSS cparasitic c=4f
 XWG   SWG  VSS cparasitic c=6f

@@ -94,6 +94,7 @@ save tp tn outp outn dmp dmps vcc swg swgs i(VCC) i(VCCB) i(VTAP) xcore.tail
 + xcore.xpair.ep1 xcore.xpair.ep2 xcore.xpair.ep3 xcore.xpair.ep4
 + xcore.xpair.en1 xcore.xpair.en2 xcore.xpair.en3 xcore.xpair.en4
 + xcore.xinj.ci xcore.xinj.ee xcore.xinj.cb xcore.xinj.ei xcore.xinj.vbb xcore.xinj.er
++ xcore.xdac.yb xcore.xdac.eb xcore.xdac.er1 xcore.xdac.er2
 let vce_max_v = 0
 let code_low = 0
 let gain_low = 0
@@ -357,18 +358,17 @@ foreach run 100 131 204 203 202 201 200 300 440 436 432 424
   * collector-emitter voltage of every HBT
   let vce1  = v(tp)-v(xcore.xpair.ep1)
   let vce2  = v(tp)-v(xcore.xpair.ep2)
-  let vce3  = v(tp)-v(xcore.xpair.ep3)
-  let vce4  = v(tp)-v(xcore.xpair.ep4)
-  let vce5  = v(tn)-v(xcore.xpair.en1)
-  let vce6  = v(tn)-v(xcore.xpair.en2)
-  let vce7  = v(tn)-v(xcore.xpair.en3)
-  let vce8  = v(tn)-v(xcore.xpair.en4)
-  let vce9  = v(xcore.xinj.ci)-v(xcore.xinj.ee)
-  let vce10 = v(xcore.xinj.cb)-v(xcore.xinj.ei)
-  let vce11 = v(xcore.xinj.vbb)-v(xcore.xinj.er)
-  let vce12 = v(vcc)-v(outp)
-  let vce13 = v(vcc)-v(outn)
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13
+  let vce3  = v(tn)-v(xcore.xpair.en1)
+  let vce4  = v(tn)-v(xcore.xpair.en2)
+  let vce5  = v(xcore.xdac.yb)-v(xcore.xdac.eb)
+  let vce6  = v(vcc)-v(xcore.xdac.er1)
+  let vce7  = v(vcc)-v(xcore.xdac.er2)
+  let vce8  = v(xcore.xinj.ci)-v(xcore.xinj.ee)
+  let vce9  = v(xcore.xinj.cb)-v(xcore.xinj.ei)
+  let vce10 = v(xcore.xinj.vbb)-v(xcore.xinj.er)
+  let vce11 = v(vcc)-v(outp)
+  let vce12 = v(vcc)-v(outn)
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12
     let m = vecmax(vce$k)
     if m > vce_max_v
       let vce_max_v = m

@@ -9,6 +9,8 @@ output_tb  output buffer and sampled envelope detector under 60 GHz bursts
 .param tpeak  = 500p
 .param tsmp   = 517p
 .param edge   = 37.5p
+.param first  = 1
+.param second = 0
 
 * envelope: 1 dB every 10 ps up, 40 ps down, maximum at tpeak
 .param tgrow  = 86.86p
@@ -33,7 +35,11 @@ RREF   vrefs vref 100
 * A carrier crest falls on tpeak, so the output peak is read on a crest.
 * The steady tone rises over about 100 ps, because a tone present at the
 * operating point would leave its crest stored on the detector's coupling.
-BENV   env   0  V = {steady}*(1-exp(-time/30p)) + (1-{steady})*{scale}/(exp(-(time-{tpeak}+{tlead})/{tgrow}) + exp((time-{tpeak}+{tlead})/{tdecay}))
+* A second burst one quench period later (second = 1) follows a first one
+* of any size (first), for the memory test.
+BENV   env   0  V = {steady}*(1-exp(-time/30p)) + (1-{steady})*{scale}*(
++ {first}/(exp(-(time-{tpeak}+{tlead})/{tgrow}) + exp((time-{tpeak}+{tlead})/{tdecay}))
++ + {second}/(exp(-(time-1n-{tpeak}+{tlead})/{tgrow}) + exp((time-1n-{tpeak}+{tlead})/{tdecay})))
 BSRCP  drvp  0  V = {vdd} + 0.5*{amp}*v(env)*cos(2*pi*{fc}*(time-{tpeak}))
 BSRCN  drvn  0  V = {vdd} - 0.5*{amp}*v(env)*cos(2*pi*{fc}*(time-{tpeak}))
 VACP   drvp  srcp  dc 0  ac 0.5
@@ -45,9 +51,14 @@ RSN    srcn  tn  100
 * Sample clock
 * ----------------------------------------------------------------------------
 * SMP tracks from the start and falls with its mid-level at tsmp (30 ps
-* from 10 to 90 %).
-VSMP   smps  0  pwl(0 {vdd_logic}  {tsmp-edge/2} {vdd_logic}  {tsmp+edge/2} 0)
-VSMPB  smpbs 0  pwl(0 0  {tsmp-edge/2} 0  {tsmp+edge/2} {vdd_logic})
+* from 10 to 90 %). It rises again 500 ps later with the next growth and
+* falls one period after tsmp, which only the two-period runs reach.
+VSMP   smps  0  pwl(0 {vdd_logic}  {tsmp-edge/2} {vdd_logic}  {tsmp+edge/2} 0
++ {tsmp+500p-edge/2} 0  {tsmp+500p+edge/2} {vdd_logic}
++ {tsmp+1n-edge/2} {vdd_logic}  {tsmp+1n+edge/2} 0)
+VSMPB  smpbs 0  pwl(0 0  {tsmp-edge/2} 0  {tsmp+edge/2} {vdd_logic}
++ {tsmp+500p-edge/2} {vdd_logic}  {tsmp+500p+edge/2} 0
++ {tsmp+1n-edge/2} 0  {tsmp+1n+edge/2} {vdd_logic})
 RSMP   smps  smp   200
 RSMPB  smpbs smpb  200
 
@@ -117,6 +128,8 @@ meas ac source_gain find gsrc at=60g
 * The drive is then scaled for the bursts by the large-signal gain.
 let drive = 0.1/source_gain
 set drive = "$&drive"
+let per_volt_small = 1/source_gain
+set per_volt_small = "$&per_volt_small"
 alterparam amp = $drive
 alterparam steady = 1
 alterparam tsmp = 400e-12
@@ -220,5 +233,117 @@ echo "late_vs_steady_db = $&late_vs_steady_db"
 echo "droop_400ps_db = $&droop_db"
 echo "held_min_v = $heldmin"
 echo "held_max_v = $heldmax"
+set slope = "$&slope"
+
+* ----------------------------------------------------------------------------
+* Compression of the buffer
+* ----------------------------------------------------------------------------
+* A steady tone at 25 mV and at 250 mV differential output. The 250 mV drive
+* is scaled once more from the first result, so the output is close to 250 mV.
+* Amplitudes are half the peak-to-peak, because a mismatch sample can leave
+* 10 to 15 mV of offset between OUTP and OUTN.
+alterparam steady = 1
+alterparam tsmp = 400e-12
+set outputs = ( 25 250 250 )
+set scaled = 1
+foreach k 1 2 3
+  let drive = 1e-3*$outputs[$k]*$scaled*$per_volt_small
+  set drive = "$&drive"
+  alterparam amp = $drive
+  reset
+  tran 0.5p 400p 0 0.5p
+  let window  = time ge 250p
+  let vin_pk  = (vecmax((v(tp)-v(tn))*window) - vecmin((v(tp)-v(tn))*window))/2
+  let vout_pk = (vecmax((v(outp)-v(outn))*window) - vecmin((v(outp)-v(outn))*window))/2
+  let gain    = 20*log10(vout_pk/vin_pk)
+  let aout    = 1000*vout_pk
+  set gain_$k = "$&gain"
+  set aout_$k = "$&aout"
+  let scaled  = $scaled*$outputs[$k]/aout
+  set scaled  = "$&scaled"
+end
+let compression = $gain_1 - $gain_3
+echo "buffer_gain_25mv_db = $gain_1"
+echo "buffer_gain_250mv_db = $gain_3"
+echo "aout_250mv_mv = $aout_3"
+echo "buffer_compression_250mv_db = $&compression"
+
+* ----------------------------------------------------------------------------
+* Sampling instant
+* ----------------------------------------------------------------------------
+* A 100 mV burst with SMP falling from 43 ps before to 122 ps after the
+* envelope maximum. Each reading is given in dB against the reading with SMP
+* at the maximum, through the slope. Each window gives the largest change
+* when SMP moves 20 ps either way from its nominal instant in the receiver at
+* one locked corner (49 ps after the maximum at tt, 102 ps at ss_cold, 69 ps
+* at ss_hot and 23 ps before it at ff_cold).
+alterparam steady = 0
+let drive = 0.1*$drive_per_volt
+set drive = "$&drive"
+alterparam amp = $drive
+set offsets = ( 0 -43 -23 -20 -3 20 29 40 49 60 69 80 82 89 102 110 122 )
+set names   = ( 0 m43 m23 m20 m3 20 29 40 49 60 69 80 82 89 102 110 122 )
+set flat = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+  let tsmp = 1e-12*(500 + $offsets[$k])
+  set tsmp = "$&tsmp"
+  let tread = tsmp + 50e-12
+  set tread = "$&tread"
+  alterparam tsmp = $tsmp
+  reset
+  tran 0.5p 700p 0 0.5p
+  meas tran vd find v(vdet) at=$tread
+  meas tran vr find v(vrep) at=$tread
+  let held = 1000*(vd - vr)
+  if $k = 1
+    set held_at_max = "$&held"
+  end
+  let shift = (held - $held_at_max)/$slope
+  set shift_$names[$k] = "$&shift"
+  echo "sample_shift_db_$names[$k] = $&shift"
+  if ($offsets[$k] ge -20) & ($offsets[$k] le 110)
+    let flat = (abs(shift) gt $flat)*abs(shift) + (abs(shift) le $flat)*$flat
+    set flat = "$&flat"
+  end
+end
+echo "sample_flat_db = $flat"
+let before = abs($shift_m43 - $shift_m23)
+let after  = abs($shift_m3 - $shift_m23)
+let window = (before gt after)*before + (before le after)*after
+echo "sample_window_m23_db = $&window"
+let before = abs($shift_29 - $shift_49)
+let after  = abs($shift_69 - $shift_49)
+let window = (before gt after)*before + (before le after)*after
+echo "sample_window_49_db = $&window"
+let before = abs($shift_49 - $shift_69)
+let after  = abs($shift_89 - $shift_69)
+let window = (before gt after)*before + (before le after)*after
+echo "sample_window_69_db = $&window"
+let before = abs($shift_82 - $shift_102)
+let after  = abs($shift_122 - $shift_102)
+let window = (before gt after)*before + (before le after)*after
+echo "sample_window_102_db = $&window"
+
+* ----------------------------------------------------------------------------
+* Memory
+* ----------------------------------------------------------------------------
+* A 100 mV burst read one period after a 300 mV burst, against the same
+* burst after a silent period.
+alterparam tsmp = 517e-12
+alterparam second = 1
+set firsts = ( 0 3 )
+foreach k 1 2
+  alterparam first = $firsts[$k]
+  reset
+  tran 0.5p 1650p 0 0.5p
+  meas tran vd find v(vdet) at=1567p
+  meas tran vr find v(vrep) at=1567p
+  let held = 1000*(vd - vr)
+  set after_$k = "$&held"
+end
+let memory = ($after_2 - $after_1)/$slope
+echo "held_after_silence_mv = $after_1"
+echo "held_after_300mv_mv = $after_2"
+echo "memory_db = $&memory"
 .endc
 .end
