@@ -80,10 +80,13 @@ with the least headroom, with the values of section 1.
        transit frequency is inside the measured seed of 4.5 dB.
    * - Limiter
      - Bases near 1.27 V, emitters near 0.35 V.
-     - lv nMOS tails keep 0.2 V or more of drain voltage.
+     - rppd tails, which need no drain voltage.
    * - Output buffer
-     - Tank at VCC, emitters near 1.42 - 0.92 = 0.50 V.
-     - rppd sinks, which work at any emitter level; the detector is AC-coupled
+     - Tank at VCC, emitters near 1.42 - 0.92 = 0.50 V; at 250 mV of swing
+       the outputs go down to about 0.38 V.
+     - The npn sinks keep their emitters only 50 to 90 mV above VSS and
+       their collectors near saturation at the slow corners, which is where
+       the buffer compresses (failures 10.7); the detector is AC-coupled
        with its own bias.
 
 3. Blocks as built
@@ -198,12 +201,17 @@ corner, and the measurements count each period from that QCK fall. A sample
 is read from its growth start (the tail current at 10 % of its on level) to
 the next QCK fall, where the detector's sample switch opens.
 
-SMP falls 115 to 137 ps after the growth start plus 400 ps at every corner,
-which is 49 ps after the envelope maximum at tt but 102 ps after it at
-ss_cold (failures 7.12). STB rises about 45 ps after SMP and the comparator
-decides in about 400 ps at tt, within the quench. QCK rises with the next
-growth, and the logic samples DEC on the step clock, one period after its
-strobe.
+SMP is sensed from SWG and falls 4 to 59 ps after the tail current's 50 %
+fall over the corners (quench bench), and 7.5 to 48 ps after the envelope
+maximum in the receiver (main, strobe_skew_ps). The held reading falls about
+1.2 dB per 20 ps, so at ss_cold, 34 ps late, it reads 2.8 dB low and the
+search stops one step high (failures 7.12 and 10.8). The present steering
+drive puts the quench 60 to 150 ps later against the quench clock than the
+first one did (at tt the tail turns on 499 ps and off 435 ps after the
+clock edges, quench bench). STB rises about 45 ps after SMP and the
+comparator decides in about 400 ps at tt, within the quench. QCK comes from
+SMP's driver through a 0.5-square rppd, rises with the next growth, and the
+logic samples DEC on the step clock, one period after its strobe.
 
 5. Calibration logic
 ====================
@@ -256,3 +264,197 @@ or hold slack; DEC is constrained to settle 0.83 ns and to hold 0.63 ns after
 a rising QCK. At a 2 GHz quench the step paths miss by 0.72 ns, which bears
 only on the fast bench's stretch row. The check fails when a register is left
 without a clock.
+
+6. Drawn core
+=============
+
+``layout/lemqa_core.tcl`` draws the core in Magic: the pair, its feedback,
+tank and damper capacitors, the damper and the bias divider
+(``sro_pair``), the injection balun with its common gates
+(``injection_balun``) and the tail DAC with the steering pair, the
+reference and its boost, and the dump replica (``tail_dac``). The kit's
+npn13G2 cells come from its GDS (Nx = 1) and from its KLayout PCells
+(Nx = 2 and 4, ``layout/kit_devices.py``), read into Magic read-only; the
+MOS, rppd and cap_cmim come from Magic's own generators. ``make layout``
+writes ``build/layout/lemqa_core.gds`` and adds the rppd marker that Magic
+leaves out (``layout/extblock.py``).
+
+The pair's four devices sit in one common-centroid row (P N N P) at a
+7.5 um pitch, under Metal4 collector and base buses 1.5 um apart; their
+emitter halves are stacked under the row. The feedback, tank and damper
+capacitors lie over the buses, mirrored about the pair's centre, with the
+tank pins on the TopMetal1 bridges of their top plates. The fine DAC units
+form a 4 x 4 common-centroid array (bit 0 and one empty place at the
+centre); the base, bit 4 and the second unit groups are multi-finger
+devices in two rows under two bands of Metal4 lines. The balun sits at the
+pair's left with its collector lines at the heights of the pair's buses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check (``signoff run signoff/lemqa_core.toml``)
+     - Result on this commit
+   * - DRC, the kit's KLayout deck
+     - no violation
+   * - LVS, Magic and netgen
+     - 100 devices and 14 ports match
+   * - Extraction
+     - 1.9 pF of wiring capacitance; 24 and 27 fF on TP and TN, 14 fF on
+       each base, 115 fF on TAIL
+   * - core_residue (extracted, code 31, -50 dBm)
+     - 24.3, 7.6, 9.2 and 52.0 dB at tt, ss_cold, ss_hot and ff_cold
+       against 30 dB: not met
+   * - Planted fault: one pair unit drawn on the wrong side
+     - caught by LVS
+
+The core regenerates too little on its extraction, because the wiring
+loads the tank and the bases far more than the schematic's estimates
+(failures 9.7 and 9.9), and Magic extracts every gate finger as a
+transistor, which makes a receiver bench about five times slower. The
+receiver benches therefore still simulate the schematic core with its
+estimated wire loads; the blocks are compared in LVS without those loads
+(``build/lvs/``, made by ``make layout``).
+
+.. image:: plots/lemqa_core_layout.png
+   :alt: drawn core
+
+7. Crossed corners
+==================
+
+The locked corners move process, supply, temperature and passives
+together. ``bench/blocks/crossed.toml`` runs each block's shortest bench,
+and the proof bench, at eight corners that cross them within the
+specification's ranges: slow and cold at 1.58 V (ss_cold_high), fast and
+hot at 1.42 V (ff_hot_low), the MOS slow against fast passives and HBTs and
+the reverse (ss_mos_fast_rc, ff_mos_slow_rc, ss_mos_fast_hbt,
+ff_mos_slow_hbt), and the two skewed MOS corners (sf, fs). These runs are
+not part of the sign-off; their results are in the table below, all on the
+schematic of this commit.
+
+The proof bench runs the whole receiver at code 16; the core, quench and
+output benches run their blocks alone. The comparator bench makes 4 to 18
+wrong decisions in 10 at every crossed corner and none decides 1 mV
+correctly at ss_mos_fast_rc and ss_mos_fast_hbt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 8 10 8 10 10 16 8 8 6 8
+
+   * - Corner
+     - Regeneration at code 16 (proof)
+     - Seed (proof)
+     - Residue (proof)
+     - Tail duty % (proof)
+     - Code 0 (core)
+     - Code 31 (core)
+     - Code nearest 30 dB (core)
+     - Duty % (quench)
+     - Tail fall ps (quench)
+     - 2 GHz (quench)
+     - Buffer compression dB at 250 mV (output)
+   * - ss_cold_high
+     - 25.6 dB
+     - 8.5 dB
+     - 72.6 dB
+     - 46.2
+     - 24.5 dB
+     - 43.8 dB
+     - code 15, 28.3 dB (in the gap to code 16)
+     - 44.4
+     - 88
+     - no
+     - 0.31
+   * - ff_hot_low
+     - 49.8 dB
+     - 3.8 dB
+     - 94.8 dB
+     - 43.7
+     - 44.0 dB
+     - 52.3 dB
+     - no (code 0 above 34 dB)
+     - 43.1
+     - 89
+     - yes
+     - 0.25
+   * - ss_mos_fast_rc
+     - 14.3 dB
+     - 0.7 dB
+     - 97.7 dB
+     - 39.8
+     - 6.1 dB
+     - 24.6 dB
+     - no (code 31 under 26 dB)
+     - 38.3
+     - 140
+     - no
+     - 0.96
+   * - ff_mos_slow_rc
+     - 38.9 dB
+     - 12.5 dB
+     - 76.4 dB
+     - 41.6
+     - 44.8 dB
+     - 50.9 dB
+     - no (code 0 above 34 dB)
+     - 47.7
+     - 68
+     - yes
+     - 0.05
+   * - ss_mos_fast_hbt
+     - 45.0 dB
+     - 8.3 dB
+     - 66.5 dB
+     - 41.7
+     - 48.3 dB
+     - 51.5 dB
+     - no (code 0 above 34 dB)
+     - 41.2
+     - 137
+     - no
+     - 0.32
+   * - ff_mos_slow_hbt
+     - 20.6 dB
+     - 4.4 dB
+     - 106.0 dB
+     - 42.9
+     - 13.2 dB
+     - 41.1 dB
+     - code 22, 30.1 dB
+     - 47.2
+     - 67
+     - yes
+     - 0.23
+   * - sf
+     - 38.9 dB
+     - 6.9 dB
+     - 78.6 dB
+     - 45.9
+     - 21.7 dB
+     - 49.7 dB
+     - code 10, 30.0 dB
+     - 44.0
+     - 92
+     - yes
+     - 0.30
+   * - fs
+     - 39.5 dB
+     - 7.1 dB
+     - 86.4 dB
+     - 44.5
+     - 22.0 dB
+     - 50.0 dB
+     - code 11, 29.8 dB
+     - 42.7
+     - 87
+     - yes
+     - 0.30
+
+Where the HBT, capacitor and resistor corners do not move with the MOS and
+the temperature, the base current and the hot boost no longer centre the
+trim range, and five of the eight corners cannot be calibrated
+(failures 10.9). The steering drive and the output buffer keep working at
+every crossed corner, with the same misses as at the locked ones (duty,
+fall, 2 GHz at the slow MOS corners, compression at the slow ones). These
+results are on ``crossed-corners`` in ``signoff/pending``.
+

@@ -393,16 +393,16 @@ none was run. Figures are from the schematic unless the extraction is named.
        and the VDD trip point, not the end of growth.
      - risk, gain
      - Open (sample-window).
-     - quench bench: SMP 4 to 59 ps after the tail's 50 % fall; main at
-       ss_cold: SMP 122 ps after the envelope maximum
+     - quench bench: SMP 4 to 59 ps after the tail's 50 % fall; main:
+       strobe_skew_ps 7.5 to 48 ps, and cal_error_db 2.78 dB at ss_cold
    * - R29
      - The search leaves the gain one step or less under 30 dB, and with a
        2.25 dB step, the detector's bias and 3 sigma of its offset the
        calibrated gain can reach 25.8 dB.
      - risk, gain
      - Open; the reference is not moved by half a step.
-     - main at the four corners and over the eight mismatch samples
-       (gain and cal_error_db)
+     - main: gain 30.1 to 34.6 dB over the corners (34.6 dB at ss_cold,
+       not met) and 28.9 to 33.8 dB over the eight samples at tt
    * - R30
      - The npn sinks of the output buffer saturate at the slow corners, so
        the buffer compresses before -38 dBm.
@@ -422,7 +422,7 @@ none was run. Figures are from the schematic unless the extraction is named.
      - check, residue
      - The quench is not disturbed at ff_cold in the receiver.
      - output bench at ff_cold (input resistance -2.0 kohm); main at
-       ff_cold (residue and kick figures in the README)
+       ff_cold: residue_db 97.7 dB, kick_db -81.3 dB
    * - R33
      - Only the step from code 15 to 16 is shown to settle; the search's
        real first moves are 16 to 8 and 16 to 24, and at 2 GHz the vote's

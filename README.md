@@ -29,44 +29,47 @@ The design is described in `doc/design.rst`, the review of its plan in
 
 The table gives the figures of `signoff run signoff/lemqa.toml` in a clean
 clone through `.ci/run`, on a commit with the circuits and benches of this
-one. Every figure is from
-the schematic, because no layout is drawn yet, at the corner named, with the
-bench that printed it. Rows that are not met, and parts that are not built,
-are listed in `signoff/pending`.
+one. Every figure is from the schematic, at the corner named, with the
+bench that printed it: the core is drawn and passes DRC and LVS, but the
+receiver benches do not simulate its extraction yet (section 6 of the
+design note). Rows that are not met, and parts that are not built, are
+listed in `signoff/pending`.
 
 | row | figure | bench | tt | ss_cold | ss_hot | ff_cold | limit | state |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | regeneration_db | proof | 42.0 dB | | | | >= 15 dB at tt | met |
-| function | step_error_db | main | 0.33 dB | 1.35 dB | 0.03 dB | 0.24 dB | <= 1 dB | pending |
-| gain | gain_db | main | 31.6 dB | 37.2 dB | 22.0 dB | 31.0 dB | 26 to 34 dB | pending |
-| gain_mismatch | gain_db | main, 8 samples at tt | 28.9 to 32.7 dB | | | | 26 to 34 dB | met |
-| settle | settle_ns | main | 51.0 ns | 50.3 ns | 50.2 ns | 50.8 ns | <= 80 ns | met |
-| p1db | p1db_dbm | main | -40.2 dBm | -45.6 dBm | -29.3 dBm | -38.8 dBm | >= -38 dBm | pending |
-| phase | phase_error_deg | main | 0.6 deg | 1.1 deg | 0.9 deg | 4.1 deg | <= 12 deg | met |
-| phase_mismatch | phase_error_deg | main, 8 samples at tt | 0.6 to 2.3 deg | | | | <= 12 deg | met |
-| residue | residue_db | main | 99.7 dB | 84.1 dB | 93.7 dB | 113.4 dB | >= 30 dB | met |
-| power | power_mw | main | 21.0 mW | | | | <= 25 mW at tt | met |
-| vce_main | vce_max_v | main | 1.49 V | 1.45 V | 1.44 V | 1.57 V | <= 1.6 V | met |
-| vce_openloop | vce_max_v | openloop | 1.49 V | 1.45 V | 1.44 V | 1.57 V | <= 1.6 V | met |
-| vce_proof | vce_max_v | proof | 1.49 V | | | | <= 1.6 V | met |
-| vce_fast | vce_max_v | fast | 1.45 V | no value | no value | 1.45 V | <= 1.6 V | pending |
-| uncalibrated (stretch) | gain_code16_db | openloop | 49.3 dB | 27.3 dB | 12.9 dB | 51.8 dB | reported | |
-| gain_2ghz (stretch) | gain_db | fast | 42.4 dB | no value | no value | 25.2 dB | >= 25 dB | |
+| function_typical | regeneration_db | proof | 39.2 dB | | | | >= 15 dB at tt | met |
+| function | step_error_db | main | 0.43 dB | 0.64 dB | 0.13 dB | 0.05 dB | <= 1 dB | met |
+| gain | gain_db | main | 32.0 dB | 34.6 dB | 30.1 dB | 30.8 dB | 26 to 34 dB | pending |
+| gain_mismatch | gain_db | main, 8 samples at tt | 28.9 to 33.8 dB | | | | 26 to 34 dB | met |
+| settle | settle_ns | main | 51.0 ns | 50.3 ns | 50.3 ns | 50.9 ns | <= 80 ns | met |
+| p1db | p1db_dbm | main | -41.5 dBm | -42.8 dBm | -36.1 dBm | -33.2 dBm | >= -38 dBm | pending |
+| phase | phase_error_deg | main | 2.4 deg | 1.1 deg | 1.4 deg | 6.2 deg | <= 12 deg | met |
+| phase_mismatch | phase_error_deg | main, 8 samples at tt | 0.8 to 2.4 deg | | | | <= 12 deg | met |
+| residue | residue_db | main | 88.8 dB | 75.7 dB | 88.5 dB | 97.7 dB | >= 30 dB | met |
+| power | power_mw | main | 22.0 mW | | | | <= 25 mW at tt | met |
+| vce_main | vce_max_v | main | 1.47 V | 1.42 V | 1.40 V | 1.57 V | <= 1.6 V | met |
+| vce_openloop | vce_max_v | openloop | 1.47 V | 1.42 V | 1.40 V | 1.57 V | <= 1.6 V | met |
+| vce_proof | vce_max_v | proof | 1.47 V | | | | <= 1.6 V | met |
+| vce_fast | vce_max_v | fast | 1.47 V | no value | no value | 1.55 V | <= 1.6 V | pending |
+| uncalibrated (stretch) | gain_code16_db | openloop | 47.7 dB | 29.9 dB | 31.4 dB | 54.0 dB | reported | |
+| gain_2ghz (stretch) | gain_db | fast | 33.4 dB | no value | no value | 40.5 dB | >= 25 dB | |
+| core_residue | residue_db | core (`signoff/lemqa_core.toml`), extracted | 24.3 dB | 7.6 dB | 9.2 dB | 52.0 dB | >= 30 dB | pending |
 | linearity, agreement, span | | model | | | | | | not built |
 | logic rows | | rtl, flow | | | | | | not built |
 
-The search ends on code 15 at tt, 28 at ss_cold, 31 at ss_hot and 12 at
-ff_cold. At ss_cold the detector's sample switch opens about 100 ps after the
-envelope maximum (strobe_skew_ps 107 ps), so the held reading is low and the
-search ends 4 dB high; at ss_hot code 31 is the top of the trim range. At tt
-the other figures of the main bench are: cal_error_db 0.56 dB (the -40 dBm
-output against its 100 mV target), carry_db -75.2 dB (the gated residue
-against the seed), kick_db -90.9 dB, carry_error_db 0.005 dB and
-strobe_skew_ps 55 ps. The proof bench at tt gives seed_db 8.2 dB at the tank,
-residue_db 91.5 dB, carry_db -49.5 dB, a tail fall of 139 ps and a tail duty
-of 0.438. The fast bench's figures come from 2 GHz runs whose residue is only
-31.4 dB at tt and 12.1 dB at ff_cold, so its gain reads recirculation as much
-as growth. `doc/failures.rst` gives the causes of every miss.
+The search ends on code 8 at tt, 24 at ss_cold, 16 at ss_hot and 0 at
+ff_cold, where code 0 already gives 31.1 dB (openloop). At ss_cold the held
+-40 dBm reading is 2.8 dB under its target (cal_error_db), because the
+sample switch opens 34 ps after the envelope maximum, so the search stops
+one step high. At tt the other figures of the main bench are:
+cal_error_db 0.63 dB (the -40 dBm output against its 100 mV target),
+carry_db -65.3 dB (the gated residue against the seed), kick_db -89.6 dB,
+carry_error_db -0.009 dB and strobe_skew_ps 7.5 ps. The proof bench at tt
+gives seed_db 7.0 dB at the tank, residue_db 82.3 dB, carry_db -43.0 dB, a
+tail fall of 104 ps and a tail duty of 0.454. The fast bench's figures come
+from 2 GHz runs whose residue is only 24.2 dB at tt and 19.8 dB at ff_cold,
+so its gain reads recirculation as much as growth. `doc/failures.rst` gives
+the causes of every miss.
 
 ![Proof bench transient at tt](doc/plots/proof_tt.png)
 
@@ -79,7 +82,8 @@ periods grow nothing, and the period after them grows from rest.
 
 The tools are those of the chip machine image: ngspice 45 with d_cosim and
 Icarus Verilog 13, tclsh 8.6 with tcllib, GNU make, Yosys and OpenSTA for the
-logic's timing check, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`,
+logic's timing check, Magic and KLayout with its Python module for the drawn
+core, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`,
 the project's sign-off command, which is required. `signoff run` ends with a
 verdict line, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 every failing item is on the pending list.
@@ -93,7 +97,9 @@ Run the tests and the sign-off, as CI does:
     make test
 
 `make test` runs the measurement tests, then `signoff run` on each
-configuration in `signoff/`, prints `signoff/pending` and ends with a line
+configuration in `signoff/` (`lemqa.toml`, the receiver, and `lemqa_core.toml`,
+the drawn core with its DRC, LVS, extraction, residue row and planted
+fault), prints `signoff/pending` and ends with a line
 `N passed, N failed`. `.ci/run` installs the Debian packages it uses and calls
 `make test`. `make plots` redraws the plot of this page from the last proof
 run at tt and needs gnuplot (Debian's gnuplot-nox).
@@ -119,22 +125,23 @@ level, and read a sample up to the next fall of QCK.
 ## Run times
 
 The benches run single-threaded at a 0.5 ps maximum step. The times below
-are the elapsed times of each run in the sign-off run of this commit, with
-up to eight runs in parallel on the eight cores of this machine, so they are
-close to the CPU time of each run.
+are the elapsed times of each run in a sign-off run of these circuits on the
+eight cores of this machine, which shared them with up to eight other
+simulations, so they overstate the CPU time of each run.
 
 | bench | simulated time | time per run | runs |
 |---|---|---|---|
-| proof | 16 ns | 99 s | 1 |
-| openloop | 22 ns | 131 to 181 s | 4 |
-| main | 109 ns | 739 to 868 s (12.3 to 14.5 min) | 4 corners and 8 samples |
-| fast | 42 ns | 286 to 339 s | 4 |
+| proof | 16 ns | 226 s | 1 |
+| openloop | 22 ns | 296 to 378 s | 4 |
+| main | 109 ns | 1590 to 1831 s | 4 corners and 8 samples |
+| fast | 42 ns | 588 to 649 s | 4 |
+| core (extracted) | 4.5 ns | about 170 s | 4 |
 
-A main run takes 12.3 to 14.5 CPU-minutes against the 12 of the plan. The
-whole sign-off run took 28.1 minutes of wall time and about 198 CPU-minutes
-in a clean-clone run of `.ci/run` with an empty HOME (1686 s of wall time in
-all, on a commit with the circuits and benches of this one), so on a
-two-core machine it would need about 100 of the 120 minutes that CI allows.
+That sign-off run took 57.7 minutes of wall time and 361 CPU-minutes,
+against 28.1 minutes and about 198 CPU-minutes for the first circuit, so a
+main run is well over the 12 CPU-minutes of the plan and the whole run over
+the 200 CPU-minutes that a two-core machine could give it within CI's
+120 minutes (cpu in `signoff/pending`).
 
 ## Design-time runs
 
@@ -147,12 +154,15 @@ These runs are not part of the sign-off; their figures are in
 | `signoff sim bench/blocks/top.toml top_debug --corner tt --samples 0` | the first 30 ns of the main bench with the clocks, the held detector values and the logic's nets |
 | `signoff sim bench/blocks/top.toml band_edges --corner tt --samples 0 --at frf=57g,60g,64g` | gain at a fixed code at the band edges |
 | `make check-logic-timing` | slack of the unplaced logic on the slow library at a 1 and a 2 GHz quench |
+| `signoff sim bench/blocks/crossed.toml BENCH --corner CORNER` | the block benches and the proof bench at the eight crossed corners (section 7 of the design note) |
+| `make layout-png` | the plot of the drawn core in `doc/plots/` |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the tops `lemqa_core` and `lemqa` |
+| `layout/` | the Magic script of the drawn core and its KLayout helpers |
 | `rtl/` | `lemqa_cal.sv`, the calibration logic |
 | `bench/` | the ngspice decks proof, openloop, main and fast, their schedule, and the block benches under `bench/blocks/` |
 | `bench/measure/` | Tcl measurements that run after the decks |
