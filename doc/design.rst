@@ -458,3 +458,27 @@ every crossed corner, with the same misses as at the locked ones (duty,
 fall, 2 GHz at the slow MOS corners, compression at the slow ones). These
 results are on ``crossed-corners`` in ``signoff/pending``.
 
+
+8. Planted faults
+=================
+
+Each planted fault is a patch under ``tests/faults/`` that the sign-off
+applies to a copy of the project; its first lines say that it is a
+deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``pair_unit_wrong_side`` (layout)
+     - the third npn13G2 of the pair's common-centroid row placed as a P
+       unit, so it is wired to TP and BP
+     - LVS of ``signoff/lemqa_core.toml``
+   * - ``dac_base_width`` (circuit)
+     - a dropped digit in the width of the DAC's base segment (69.6 um
+       instead of 696 um), 7 units instead of 70
+     - ``function_typical`` in ``signoff/lemqa.toml``: the proof bench's
+       regeneration at code 16 falls from 39.2 to 11.4 dB at tt
