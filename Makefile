@@ -82,8 +82,9 @@ check-measure:
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
+# every configuration in signoff/: the receiver and the drawn core
 test: all
-	$(TCLSH) tests/run_all.tcl $(CONFIG)
+	$(TCLSH) tests/run_all.tcl
 
 bench: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
