@@ -141,10 +141,14 @@ and were not repeated on the final commit unless the table says so.
        charge of its edge. The 320 um steering pair has 35 ohm gate
        resistors and dumps into a replica of the pair's emitter node (two
        npn13G2 Nx = 2).
-     - Core bench: code 0 gives 16.3 to 21.7 dB and code 31 37.7 to 52.1 dB
-       over the four corners, the step near 30 dB is 0.40 to 1.80 dB, and
-       the step from code 15 to 16 settles in 1.45 to 1.68 ns. Openloop at
-       ss_hot: code 31 34.4 dB; at ff_cold: code 0 27.95 dB.
+     - Core bench with the previous output buffer: code 0 gives 16.3 to
+       21.7 dB and code 31 37.7 to 52.1 dB over the four corners, the step
+       near 30 dB is 0.40 to 1.80 dB, and the step from code 15 to 16
+       settles in 1.45 to 1.68 ns. Rerun at tt on this commit, with the
+       present output buffer: code 0 30.8 dB and code 31 52.8 dB, against
+       22.9 and 52.6 dB in the receiver's openloop bench at tt; the 8 dB
+       difference at code 0 was not traced. Openloop at ss_hot: code 31
+       38.5 dB; at ff_cold: code 0 31.1 dB.
    * - tank
      - 30.3 pH per half with 0.7615 ohm in series, Q = 15 at 60 GHz.
      - Resonance 57 to 64 GHz over the corners with the pair's capacitance.
@@ -160,7 +164,8 @@ and were not repeated on the final commit unless the table says so.
        the NOR of the early on-phase and SMP. 30 MOS.
      - ``bench/blocks/quench_tb.sp``: tail duty 42.1 to 47.2 %, tail fall
        67 to 132 ps, SMP 4 to 59 ps after the tail's 50 % fall, toggles at
-       2 GHz at tt and ff_cold only, 5.49 mA from both rails at tt.
+       2 GHz at tt and ff_cold only, 5.49 mA from both rails at tt. Rerun at
+       tt on this commit: duty 45.3 %, tail fall 88.9 ps.
    * - output_buffer
      - npn13G2 (Nx = 2) followers with about 120 ohm base resistors; each
        sink is an npn13G2 (Nx = 1) whose base is driven from the opposite
@@ -170,7 +175,8 @@ and were not repeated on the final commit unless the table says so.
      - ``bench/blocks/output_tb.sp``: +1.26 dB at 60 GHz at tt (-0.64 to
        +1.81 dB over the corners), 0.30 dB of compression at 250 mV at tt
        (1.06 and 1.12 dB at ss_cold and ss_hot), 3.80 mA at tt, input
-       resistance 3.2 kohm a side at tt and -2.0 kohm at ff_cold.
+       resistance 3.2 kohm a side at tt and -2.0 kohm at ff_cold. Rerun at
+       tt on this commit: +1.26 dB, 3.80 mA.
    * - envelope_detector
      - Tracking detector and replica, four npn13G2 (Nx = 1) per device at
        about 200 uA a pair, 450 fF coupling, levels from a Vbe-multiplier
