@@ -125,23 +125,23 @@ level, and read a sample up to the next fall of QCK.
 ## Run times
 
 The benches run single-threaded at a 0.5 ps maximum step. The times below
-are the elapsed times of each run in a sign-off run of these circuits on the
-eight cores of this machine, which shared them with up to eight other
-simulations, so they overstate the CPU time of each run.
+are the elapsed times of each run in the clean-clone `.ci/run` of the
+circuits of this commit, with up to eight runs in parallel on the eight
+cores of this machine, so they are close to the CPU time of each run.
 
 | bench | simulated time | time per run | runs |
 |---|---|---|---|
-| proof | 16 ns | 226 s | 1 |
-| openloop | 22 ns | 296 to 378 s | 4 |
-| main | 109 ns | 1590 to 1831 s | 4 corners and 8 samples |
-| fast | 42 ns | 588 to 649 s | 4 |
-| core (extracted) | 4.5 ns | about 170 s | 4 |
+| proof | 16 ns | 259 s | 1 |
+| openloop | 22 ns | 303 to 334 s | 4 |
+| main | 109 ns | 1584 to 1771 s (26 to 30 min) | 4 corners and 8 samples |
+| fast | 42 ns | 558 to 647 s | 4 |
 
-That sign-off run took 57.7 minutes of wall time and 361 CPU-minutes,
-against 28.1 minutes and about 198 CPU-minutes for the first circuit, so a
-main run is well over the 12 CPU-minutes of the plan and the whole run over
-the 200 CPU-minutes that a two-core machine could give it within CI's
-120 minutes (cpu in `signoff/pending`).
+A main run now takes 26 to 30 CPU-minutes, about twice the 12.3 to 14.5 of
+the first circuit and well over the 12 of the plan, and the sign-off of
+`signoff/lemqa.toml` took about 58 minutes of wall time, so the whole run
+is far over the 200 CPU-minutes that a two-core machine could give it
+within CI's 120 minutes (cpu in `signoff/pending`). The cause of the
+doubling was not traced.
 
 ## Design-time runs
 
