@@ -335,8 +335,13 @@ specification's ranges: slow and cold at 1.58 V (ss_cold_high), fast and
 hot at 1.42 V (ff_hot_low), the MOS slow against fast passives and HBTs and
 the reverse (ss_mos_fast_rc, ff_mos_slow_rc, ss_mos_fast_hbt,
 ff_mos_slow_hbt), and the two skewed MOS corners (sf, fs). These runs are
-not part of the sign-off; their results are in the table below, all on the
-schematic of this commit.
+not part of the sign-off; their results are in the table below, all from
+the schematic. The proof columns were run on the circuits of this commit.
+The core, quench and output columns come from each block's own runs during
+its design: the quench and output benches used the files of this commit,
+but the core bench still held the previous output buffer, which at tt moves
+its code-0 gain by about 8 dB (section 3), so its crossed-corner codes are
+indicative only.
 
 The proof bench runs the whole receiver at code 16; the core, quench and
 output benches run their blocks alone. The comparator bench makes 4 to 18

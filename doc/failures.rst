@@ -509,3 +509,16 @@ still failing and are listed in signoff/pending where a figure shows them.
    with the seed at ss_hot at -3.1 and -1.2 dB. The receiver benches
    therefore keep the estimates; a shorter pair and tank layout and a trim
    range for the extracted core are open.
+
+10.10 Main run twice as long
+   With the second repairs a main run took 26 to 30 minutes in the
+   clean-clone CI against 12.3 to 14.5 before, with the same schedule and
+   time step, and the whole CI run 65 minutes. The cause was not traced; the
+   new DAC, drive and buffer add few devices, so faster edges or a stiffer
+   reference loop are suspects. Open (cpu).
+
+10.11 Sign-off of one configuration only
+   `make test` passed the receiver's configuration to the test runner by
+   name, so CI would never have signed off the drawn core's configuration;
+   a first clean-clone run showed it. The target now runs the test runner
+   without a name, and it signs off every configuration in `signoff/`.
