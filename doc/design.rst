@@ -153,21 +153,19 @@ and were not repeated on the final commit unless the table says so.
      - 30.3 pH per half with 0.7615 ohm in series, Q = 15 at 60 GHz.
      - Resonance 57 to 64 GHz over the corners with the pair's capacitance.
    * - quench_limiter
-     - AC-coupled input and two npn13G2 CML stages with rppd tails. Each
-       polarity is AC-coupled into a self-biased thin-oxide inverter and two
-       more inverters on VDD, the last with a weaker pull-up. Each switch
-       gate is pulled up by a 200 um thick-oxide pMOS on VCC and pulled down
-       by a 20 um thin-oxide nMOS that returns through a diode-connected
-       npn13G2 (Nx = 8), so the gates swing from about one Vbe to VCC and
-       cross near 1.1 to 1.2 V. SMPB is held low by a thick-oxide copy of the
-       tail switch on SWG against a thin-oxide pull-up, SMP and STB are
-       inverters, QCK comes from SMP through a short rppd, and DMP falls with
-       the other chain and rises after SMP. 24 MOS.
-     - ``bench/blocks/quench_tb.sp``: tail duty 49.1, 48.8, 47.4 and 51.3 %
-       at tt, ss_cold, ss_hot and ff_cold, tail fall 53 to 73 ps, SMP 27 ps
-       before to 19 ps after the tail's 50 % fall, 1.78 mA from VCC and
-       2.13 mA from VDD at tt. At 2 GHz it toggles at tt, ss_hot and
-       ff_cold, not at ss_cold.
+     - AC-coupled input and two npn13G2 CML stages with rppd tails, each
+       polarity AC-coupled into a self-biased thin-oxide inverter chain on
+       VDD and a thick-oxide pull-up on VCC for each switch gate. Each
+       pull-down is a 200 um thick-oxide cascode with its gate at VCC over a
+       48 um thin-oxide nMOS that turns off at the growth start and a 64 um
+       one that follows it through 1.6 kohm and 64 um2 of cap_cmim from the
+       other gate. SMPB is sensed from SWG, SMP is its inverse, QCK comes
+       from SMP's driver through a 0.5-square rppd, STB is SMP inverted, DMP
+       the NOR of the early on-phase and SMP. 30 MOS.
+     - ``bench/blocks/quench_tb.sp``: tail duty 42.1 to 47.2 %, tail fall
+       67 to 132 ps, SMP 4 to 59 ps after the tail's 50 % fall, toggles at
+       2 GHz at tt and ff_cold only, 5.49 mA from both rails at tt. Rerun at
+       tt on this commit: duty 45.3 %, tail fall 88.9 ps.
    * - output_buffer
      - npn13G2 (Nx = 2) followers with about 120 ohm base resistors; each
        sink is an npn13G2 (Nx = 1) whose base is driven from the opposite
@@ -186,26 +184,16 @@ and were not repeated on the final commit unless the table says so.
        comparator's input capacitance, with a 2 x 2 um cap_cmim from SMPB
        to the held node in place of a dummy; the replica is switched the
        same way.
-     - Same bench: 3.3 to 4.1 mV per dB at 100 mV, held level 0.31 to
-       0.36 V over the corners. With the sample 17 ps after the maximum the
-       held reading at 100 mV is 0.03, 0.58, 0.05 and 0.08 dB low at tt,
-       ss_cold, ss_hot and ff_cold (0.60 to 1.09 dB low before the divider
-       legs were lengthened, failures 10.13).
+     - Same bench: 4.1 mV per dB at 100 mV, held level 0.31 to 0.36 V over
+       the corners, held difference at 100 mV within +0.34 and -0.29 dB,
+       2.35 mV sigma over 8 samples.
    * - comparator
-     - A static 32/0.25 um sg13_lv pMOS pair on the held nodes, folded into
-       npn13G2 cascodes with rppd loads on VCC, npn followers on VDD into a latch
-       of 8 um pMOS pull-ups from a resistor-fed top and a cross-coupled
-       nMOS pair, held low while STB is low through an npn strobe inverter;
-       a hold latch set by nMOS on the latch outputs keeps DEC for the
-       period. 12 MOS, 6 npn13G2.
+     - 16/0.5 um pMOS followers on VDD lift the held levels by about
+       0.45 V into an nMOS StrongARM on VDD clocked by STB, and a NAND latch
+       with weak pull-ups holds DEC for the period. 25 MOS.
      - ``bench/blocks/comparator_tb.sp`` with 8.3 fF holds: no wrong
-       decision at any corner and common mode, 145 to 233 ps at 1 mV, kick
-       on the held difference 0.012 to 0.023 mV, 73 to 84 fF input per
-       side, 0.96 to 1.52 mA from VCC. Offset over 8 samples at tt -3.6 to
-       above 4 mV, two of eight outside 3 mV (stretch row). Rerun at the
-       four corners on this commit with the followers on VDD: no wrong
-       decision, 145 to 233 ps, 0.17 to 0.25 mA from VDD and 0.92 to
-       1.45 mA from VCC.
+       decision at tt and ff_cold, 4 to 6 of 10 wrong at ss_cold and
+       ss_hot, 256 to 416 ps, 42 fF input per side.
 
 4. Timing of one quench period
 ==============================
@@ -219,17 +207,17 @@ corner, and the measurements count each period from that QCK fall. A sample
 is read from its growth start (the tail current at 10 % of its on level) to
 the next QCK fall, where the detector's sample switch opens.
 
-SMPB is held low by a thick-oxide copy of the tail switch on SWG, so SMP
-falls 27 ps before to 19 ps after the tail current's 50 % fall over the
-corners (quench bench). In the receiver that is 20 to 27 ps after the
-envelope maximum at the slow corners and 18 ps before it at ff_cold, where
-the envelope is still growing. The held reading also loses 17 to 25 mV
-against the replica while the switch turns off, because DETECT follows the
-falling envelope and the replica does not move, and the replica's offset is
-set for that step at tt (failures 10.13 and 10.15). STB rises 28 to 52 ps
-after SMP, the comparator decides in 145 to 233 ps, within the quench, and
-holds DEC for the period. QCK comes from SMP through a short rppd, and the
-logic samples DEC on the step clock.
+SMP is sensed from SWG and falls 4 to 59 ps after the tail current's 50 %
+fall over the corners (quench bench), and 7.5 to 48 ps after the envelope
+maximum in the receiver (main, strobe_skew_ps). The held reading falls about
+1.2 dB per 20 ps, so at ss_cold, 34 ps late, it reads 2.8 dB low and the
+search stops one step high (failures 7.12 and 10.8). The present steering
+drive puts the quench 60 to 150 ps later against the quench clock than the
+first one did (at tt the tail turns on 499 ps and off 435 ps after the
+clock edges, quench bench). STB rises about 45 ps after SMP and the
+comparator decides in about 400 ps at tt, within the quench. QCK comes from
+SMP's driver through a 0.5-square rppd, rises with the next growth, and the
+logic samples DEC on the step clock, one period after its strobe.
 
 5. Calibration logic
 ====================

@@ -385,20 +385,16 @@ none was run. Figures are from the schematic unless the extraction is named.
        coin toss, and the held nodes in the comparator bench are smaller
        than the comparator's own input.
      - risk, gain
-     - Third comparator (doc/failures.rst 3.8): static pair on the held
-       nodes behind npn cascodes.
-     - comparator bench: no wrong decision at any corner (6, 14, 16 and 18
-       before), 145 to 233 ps, kick on the held difference 0.012 to
-       0.023 mV; the crossed corners were not rerun
+     - Open (comparator-speed).
+     - comparator bench: 6, 14, 16 and 18 wrong decisions at tt, ss_cold,
+       ss_hot and ff_cold, 4 to 18 at the crossed corners
    * - R28
      - SMP sensed from SWG follows the threshold of the thick-oxide switch
        and the VDD trip point, not the end of growth.
      - risk, gain
-     - Open (sample-window). SMPB now from a thick-oxide copy of the tail
-       switch (doc/failures.rst 10.14 and 10.15).
-     - quench bench: SMP 27 ps before to 19 ps after the tail's 50 % fall;
-       main: SMP 20 to 27 ps after the envelope maximum at the slow
-       corners and 18 ps before it at ff_cold
+     - Open (sample-window).
+     - quench bench: SMP 4 to 59 ps after the tail's 50 % fall; main:
+       strobe_skew_ps 7.5 to 48 ps, and cal_error_db 2.78 dB at ss_cold
    * - R29
      - The search leaves the gain one step or less under 30 dB, and with a
        2.25 dB step, the detector's bias and 3 sigma of its offset the

@@ -114,43 +114,7 @@ still failing and are listed in signoff/pending where a figure shows them.
    StrongARM. It makes no wrong decision from 1 to 20 mV and flips once on a
    slow ramp at tt and ff_cold, but it takes 670 ps at tt (comparator bench)
    and makes one or two wrong decisions at ss_cold and ss_hot. The logic
-   therefore samples a decision one period after its strobe. Replaced (3.8).
-
-3.8 Third comparator
-   The present comparator puts a static pMOS pair on the held nodes, folded
-   into npn13G2 cascodes with rppd loads on VCC, npn followers into an
-   nMOS-cross-coupled latch that is held low while STB is low, and a hold
-   latch set by nMOS on the latch outputs (12 MOS). On the way to it:
-
-   - A static input pair into a latch reset to VDD with only a pMOS cross
-     pair left the input nMOS in triode at the metastable point, the outputs
-     hung near 0.5 V and decisions took over 300 ps.
-   - A reset fed from the resistor-limited latch top could not overpower the
-     cross-coupled nMOS, so the latch never reset and DEC stuck.
-   - An npn cross pair balanced at Vbe (0.87 to 0.9 V at ss_cold), which
-     turned on the hold's set devices before the decision, and their Miller
-     load let the wrong side win (2 errors at ss_cold).
-   - Set devices enabled by an RC-delayed strobe came late and left DEC
-     floating low (4 to 5 errors). Set devices with their source on the
-     opposite latch output swapped source and drain with DEC low and loaded
-     the rising output (4 errors at tt and ss_cold).
-   - Reset devices of 0.6 to 2 um against the pull-up current left both
-     outputs at 0.25 to 0.45 V, the cross pair half on, and the latch
-     repeated its last decision (2 to 3 errors at ss_cold and ss_hot).
-   - A 5 x 5 um speed-up capacitor on the npn strobe inverter stopped the
-     transient with "timestep too small" at a falling STB at ss_hot. With
-     npn self-heating on, the operating point failed at tt, so every npn in
-     the block has selft=0 (none dissipates more than about 0.1 mW).
-   - A 4 um latch pull-up pair with a 0.48 kohm top resistor took the latch
-     outputs to 1.39 V at ff_cold. With 8 um and 3.5 squares they reach
-     1.30 V there, still above the 1.26 V of VDD at that corner.
-   - Doubled cascode and follower npn cut the offset over the 8 samples to
-     at most 3.4 mV but slowed ss_hot to 242 ps, so they were not adopted.
-   - With the followers' collectors on VCC, a follower cut off by the
-     saturated preamplifier during the first search steps had its emitter
-     kicked to -0.15 V by the latch, 1.73 V across it at ff_cold (a 5 ns cut
-     of the proof deck). The collectors are now on VDD, and the largest
-     collector-emitter voltage there is the detector's 1.58 V.
+   therefore samples a decision one period after its strobe. Open.
 
 5. Benches
 ==========
@@ -505,8 +469,7 @@ still failing and are listed in signoff/pending where a figure shows them.
    held level drops by about 0.3 V and the latch outputs hang at 0.55 to
    0.6 V. 150 fF on the follower sources cut the kickback to about 5 mV but
    made the comparator repeat its previous decision (38 errors at tt).
-   The third comparator (3.8) keeps the held nodes on a static pair behind
-   npn cascodes, and the kick on the held difference is about 0.02 mV.
+   Open.
 
 10.7 Output buffer that slewed
    Fixed sinks must carry C w A, about 2.4 mA a side into 50 fF at 125 mV a
@@ -549,129 +512,13 @@ still failing and are listed in signoff/pending where a figure shows them.
 
 10.10 Main run twice as long
    With the second repairs a main run took 26 to 30 minutes in the
-   clean-clone CI against 12.3 to 14.5 in an earlier one, with the same
-   schedule and time step. The circuit is not the cause: the proof bench at
-   tt took 214 s of CPU on the earlier circuit (commit b7713ea) and 223 s on
-   this one, run side by side on the same machine, and their blocks hold
-   100 and 101 MOS and 36 HBTs, so the earlier figure must have come from a
-   faster or less loaded host. A 5 ns cut
-   of the proof deck with `rusage all` takes exactly one step per 0.5 ps and
-   three Newton iterations a step, and 80 % of its time is device loading.
-   Removing blocks from that cut gave their shares: the comparator (24 MOS)
-   21 %, the five kit buffers on the code lines (20 MOS) 13 %, the detector
-   12 %, the output buffer 3 %, and the pair, balun, DAC and quench limiter
-   together 64 %. Fifty copies of one device in the same 5 ns cut cost
-   0.48 s each for an lv nMOS (PSP), 0.23 s for an npn13G2, 0.08 s for an
-   rppd and nothing measurable for a cap_cmim, so the 121 MOS of the
-   receiver take about 58 of its 76 s. The lever is the number of MOS. Open
-   (cpu).
+   clean-clone CI against 12.3 to 14.5 before, with the same schedule and
+   time step, and the whole CI run 65 minutes. The cause was not traced; the
+   new DAC, drive and buffer add few devices, so faster edges or a stiffer
+   reference loop are suspects. Open (cpu).
 
 10.11 Sign-off of one configuration only
    `make test` passed the receiver's configuration to the test runner by
    name, so CI would never have signed off the drawn core's configuration;
    a first clean-clone run showed it. The target now runs the test runner
    without a name, and it signs off every configuration in `signoff/`.
-
-10.12 Search at ss_cold read from the held nodes
-   The main bench at ss_cold was rerun to 66 ns with the detector's nodes
-   saved. The held levels are not near the detector's 0.31 to 0.35 V when
-   the comparator decides: the hold step takes both nodes down by about
-   0.1 V as SMP falls, unequally by 7 to 10 mV, and the strobe then pulls
-   both to about 0 V (failures 10.6), where the comparator decides 0.4 to
-   0.5 ns later, after SMP has risen again. The held difference also drifts
-   for several periods after each code change (0.0 to 9.6 mV over eight
-   periods at code 24). The decision at code 24 was taken before that drift
-   ended and went up, and the search closed on code 24 with a held
-   difference of +11.9 mV, which calls for a lower code. The 34 ps of
-   strobe skew counts for less than the hold step and the kickback.
-
-10.13 Detector threshold
-   With the sample 17 ps after a burst's maximum the held reading was 0.60,
-   1.09, 0.61 and 0.66 dB low at tt, ss_cold, ss_hot and ff_cold (output
-   bench), and longer lower legs in the four base dividers (182.2 um against
-   170.6 um, replica offset 78.9 to 82.0 mV) brought it to 0.03, 0.58, 0.05
-   and 0.08 dB low. In the receiver that was not enough (10.15), and the legs
-   are now 227.5 um, a replica offset of 66 to 67 mV, with which the output
-   bench reads 1.64 dB high at tt and 1.62 dB high at ff_cold.
-
-10.14 Third steering drive
-   Each gate is now pulled up by a 200 um thick-oxide pMOS on VCC and pulled
-   down by a 20 um thin-oxide nMOS that returns through a diode-connected
-   npn13G2 (Nx = 8), so it stops about one Vbe up and the two gates cross
-   near 1.1 to 1.2 V, where both switches conduct. The last inverter of each
-   chain has a weaker pull-up, so a gate starts to fall just after the other
-   starts to rise. Duty is 47.4 to 51.3 % and the tail fall 53 to 73 ps over
-   the corners (quench bench), with 24 MOS. On the way to it:
-
-   - A thick-oxide pull-down gated by the other switch gate gave 52.6 %
-     duty at tt, but SWG floated and was kicked to 1.76 V, and at ss_cold an
-     hv nMOS with 1.1 to 1.2 V of gate hardly conducts, so nothing toggled.
-   - Thick-oxide pull-downs gated from VDD give 46 uA per um at 1.2 V; a
-     160 um device fell fast enough but put 0.35 pF on each pre-driver. A
-     thick-oxide cascode switched at its source fell at only 5 to 6 V/ns.
-   - Two inverters after the self-biased converter swung only 0.34 to
-     0.79 V at ss_cold with 200 to 400 ps edges, so a third is needed. A
-     smaller coupling capacitor and bias resistor capped the converter's
-     gain near 3 at 1 GHz.
-   - A pull-up turned on before the other gate's pull-down released the
-     falling gate too early, and SWGB rising at up to 14 V/ns through the
-     DAC's neutralising capacitor sagged the tail to 50 % or less. A weaker
-     last pull-up (28 um) let the kicks before the tail turns on reach the
-     bench's 15 % edge threshold at ff_cold.
-   - SMP sensed on the rising other gate fired at the crossing, but the
-     tail's 50 % fall lags the crossing by 30 to 60 ps with the corner, so
-     SMP ran from -56 to +22 ps against it. A thick-oxide SMPB pull-up was
-     too weak (SMP 83 to 165 ps late) and stopped 2 GHz at ss_hot.
-
-   The drive still does not toggle at 2 GHz at ss_cold, where both gates
-   stay at VCC because the converter chain never starts (as before), and
-   SMP falls 3 ps before the tail's 50 % fall at tt and 27 ps before it at
-   ff_cold. Open (quench-drive).
-
-10.15 Held reading below the tracked one
-   With the third comparator the search decides correctly, and it landed
-   2.5, 2.5, 3.2 and 6.8 dB high at tt, ss_cold, ss_hot and ff_cold (main,
-   calibration error at -40 dBm, with the detector legs at 182.2 um and the
-   comparator's followers on VCC). The old comparator had hidden this behind
-   its own errors. A main run at tt to 66 ns with the detector's nodes saved
-   shows why: 5 ps before SMP falls the detector leads the replica by 8, 17,
-   21 and 26 mV at 90, 110, 122 and 136 mV of envelope, but 60 ps later the
-   held difference is -9, -4, -1.6 and +1.2 mV. The hold step takes 17 to
-   25 mV more from the detector than from the replica, because the envelope
-   and DETECT fall while the switch turns off and the replica does not move,
-   so the threshold sat near 131 mV. The replica offset was lowered by about
-   14 mV to move it back to 100 mV at tt (10.13). At ff_cold SMP falls 18 ps
-   before the envelope maximum (the envelope still grows from 278 to 318 mV
-   after it), where the ss corners have it 20 to 27 ps after, so one offset
-   cannot serve all four corners. Sensing SMP through a 0.4 kohm rppd in
-   place of the SMPB pull-up put SMP 8.6 to 23.8 ps after the tail's 50 %
-   fall at all four corners (spread 15 ps against 46, quench bench), but
-   stopped 2 GHz at ss_hot and moved QCK 74 to 99 ps earlier; it was not run
-   in the receiver. Open (sample-window).
-
-10.16 A 24-MOS tail DAC not yet drawn
-   A DAC with each bit's units merged into one device, thin-oxide bit
-   switches driven straight from the code buffers (no bit-4 inverters and
-   no charge-return capacitor), an npn13G2 reference mirror and a base of
-   35 units (lower steps 3.4 units, upper 5.0, code 31 at 164.5 units) has
-   24 MOS against 42. In openloop it gives code 0 at 19.0, 16.3, 11.2 and
-   23.2 dB and code 31 at 52.7, 42.3, 39.6 and 55.5 dB at tt, ss_cold,
-   ss_hot and ff_cold, and the step from code 15 to 16 is 2.3 dB at tt and
-   2.0 dB at ss_hot (core bench stimulus) against a 9.6 dB jump at ss_hot
-   before. Its unit counts are not whole numbers of a common unit, the
-   drawn core's DAC would have to be redrawn, and it was not run in the
-   main bench, so it is kept out of the receiver for now. On the way: a
-   base of 62 and of 43 units left code 0 at ff_cold at 30.0 and 25.1 dB,
-   because the receiver's gain there moves only 0.14 to 0.27 dB for each
-   percent of tail current at low codes; scaling the CODE4 charge-return
-   capacitor to the new structure gave -20 % and +18 % tail errors on the
-   steps 16 to 0 and 0 to 31 at ff_cold.
-
-10.17 Tail current in the on-phase of the openloop bench
-   Period by period in openloop with the previous drive, the tail current
-   dips mid-phase to about 30 % of its on level at tt and to zero for about
-   100 ps at ff_cold, then rises to 1.3 to 2.5 times that level just before
-   the quench, and at low codes most of the growth happens in that rise. It
-   may explain why the core bench, whose gates are ideal, gives code 0 at
-   30.8 dB at tt against 22.9 dB in openloop. The switch gates are not saved
-   in openloop, and the shape was not checked with the present drive. Open.

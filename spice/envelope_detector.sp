@@ -23,13 +23,13 @@ XRM2    MULT  VSS   VSS  rppd  w=1u  l=154u
 * in parallel, so it sits at their mean and drops under the two detector
 * bases exactly as REFP or REFN drops under one replica base.
 XRAP    TOP   REFP  VSS  rppd  w=1u  l=28.6u
-XRRP    REFP  VREF  VSS  rppd  w=1u  l=227.5u ; about 66 mV apart, for the hold step of the receiver
+XRRP    REFP  VREF  VSS  rppd  w=1u  l=170.6u
 XRAN    TOP   REFN  VSS  rppd  w=1u  l=28.6u
-XRRN    REFN  VSS   VSS  rppd  w=1u  l=227.5u
+XRRN    REFN  VSS   VSS  rppd  w=1u  l=170.6u
 XRAM1   TOP   BIAS  VSS  rppd  w=1u  l=28.6u
-XRRM1   BIAS  VREF  VSS  rppd  w=1u  l=227.5u
+XRRM1   BIAS  VREF  VSS  rppd  w=1u  l=170.6u
 XRAM2   TOP   BIAS  VSS  rppd  w=1u  l=28.6u
-XRRM2   BIAS  VSS   VSS  rppd  w=1u  l=227.5u
+XRRM2   BIAS  VSS   VSS  rppd  w=1u  l=170.6u
 
 * bias filters
 XCBT    TOP   VSS  cap_cmim  w=8u  l=8u

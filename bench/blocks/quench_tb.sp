@@ -179,12 +179,10 @@ foreach run 1 2
     * edges and clock timing at 1 GHz only; at 2 GHz the limiter need only toggle
     if $run = 1
       * ------------------------------------------------------------------------
-      * Switch gates, 10 to 90 % of their own swing
+      * Switch gates, 10 to 90 % of the rails
       * ------------------------------------------------------------------------
-      * The pull-downs return through a diode, so the gates stop near one Vbe
-      * and not at VSS.
-      let v10 = swg_low_v + 0.1*(swg_high_v - swg_low_v)
-      let v90 = swg_low_v + 0.9*(swg_high_v - swg_low_v)
+      let v10 = 0.1*vcc
+      let v90 = 0.9*vcc
       meas tran sgf90 when v(swg)=v90 fall=1 td=$&tf
       meas tran sgf10 when v(swg)=v10 fall=1 td=$&sgf90
       meas tran sgr10 when v(swg)=v10 rise=1 td=$&sgf10

@@ -37,17 +37,17 @@ listed in `signoff/pending`.
 
 | row | figure | bench | tt | ss_cold | ss_hot | ff_cold | limit | state |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | regeneration_db | proof | 38.4 dB | | | | >= 15 dB at tt | met |
-| function | step_error_db | main | 0.52 dB | 0.53 dB | 0.18 dB | 0.38 dB | <= 1 dB | met |
-| gain | gain_db | main | 33.7 dB | 34.1 dB | 32.3 dB | 36.4 dB | 26 to 34 dB | pending |
+| function_typical | regeneration_db | proof | 39.2 dB | | | | >= 15 dB at tt | met |
+| function | step_error_db | main | 0.43 dB | 0.64 dB | 0.13 dB | 0.05 dB | <= 1 dB | met |
+| gain | gain_db | main | 32.0 dB | 34.6 dB | 30.1 dB | 30.8 dB | 26 to 34 dB | pending |
 | gain_mismatch | gain_db | main, 8 samples at tt | 28.9 to 33.8 dB | | | | 26 to 34 dB | met |
-| settle | settle_ns | main | 50.9 ns | 50.1 ns | 50.1 ns | 50.7 ns | <= 80 ns | met |
-| p1db | p1db_dbm | main | -42.2 dBm | -42.3 dBm | -37.95 dBm | -40.6 dBm | >= -38 dBm | pending |
-| phase | phase_error_deg | main | 1.5 deg | 0.8 deg | 2.0 deg | 2.4 deg | <= 12 deg | met |
+| settle | settle_ns | main | 51.0 ns | 50.3 ns | 50.3 ns | 50.9 ns | <= 80 ns | met |
+| p1db | p1db_dbm | main | -41.5 dBm | -42.8 dBm | -36.1 dBm | -33.2 dBm | >= -38 dBm | pending |
+| phase | phase_error_deg | main | 2.4 deg | 1.1 deg | 1.4 deg | 6.2 deg | <= 12 deg | met |
 | phase_mismatch | phase_error_deg | main, 8 samples at tt | 0.8 to 2.4 deg | | | | <= 12 deg | met |
-| residue | residue_db | main | 102.2 dB | 84.6 dB | 92.5 dB | 106.6 dB | >= 30 dB | met |
-| power | power_mw | main | 21.5 mW | | | | <= 25 mW at tt | met |
-| vce_main | vce_max_v | main | 1.48 V | 1.45 V | 1.38 V | 1.58 V | <= 1.6 V | met |
+| residue | residue_db | main | 88.8 dB | 75.7 dB | 88.5 dB | 97.7 dB | >= 30 dB | met |
+| power | power_mw | main | 22.0 mW | | | | <= 25 mW at tt | met |
+| vce_main | vce_max_v | main | 1.47 V | 1.42 V | 1.40 V | 1.57 V | <= 1.6 V | met |
 | vce_openloop | vce_max_v | openloop | 1.47 V | 1.42 V | 1.40 V | 1.57 V | <= 1.6 V | met |
 | vce_proof | vce_max_v | proof | 1.47 V | | | | <= 1.6 V | met |
 | vce_fast | vce_max_v | fast | 1.47 V | no value | no value | 1.55 V | <= 1.6 V | pending |
@@ -57,19 +57,19 @@ listed in `signoff/pending`.
 | linearity, agreement, span | | model | | | | | | not built |
 | logic rows | | rtl, flow | | | | | | not built |
 
-The search ends on code 15 at tt, 24 at ss_cold, 17 at ss_hot and 9 at
-ff_cold, and the -40 dBm output lies 2.1, 2.5, 1.7 and 5.3 dB over its
-100 mV target (cal_error_db). The comparator now decides correctly, and
-the held detector reading carries the hold step of the detector's sample
-switch, which the replica's offset corrects at tt only; at tt the target
-lies in the 29-unit gap between codes 15 and 16, and at ff_cold the sample
-switch opens 18 ps before the envelope maximum (doc/failures.rst 10.15).
-At tt the other figures of the main bench are carry_db -76.8 dB (the
-gated residue against the seed), kick_db -100.1 dB, carry_error_db
-0.006 dB and strobe_skew_ps 16.0 ps. The proof bench at tt gives
-seed_db 7.3 dB at the tank, residue_db 87.0 dB, carry_db -48.4 dB, a tail
-fall of 68 ps and a tail duty of 0.49. `doc/failures.rst` gives the causes
-of every miss.
+The search ends on code 8 at tt, 24 at ss_cold, 16 at ss_hot and 0 at
+ff_cold, where code 0 already gives 31.1 dB (openloop). At ss_cold the held
+-40 dBm reading is 2.8 dB under its target (cal_error_db), because the
+sample switch opens 34 ps after the envelope maximum, so the search stops
+one step high. At tt the other figures of the main bench are:
+cal_error_db 0.63 dB (the -40 dBm output against its 100 mV target),
+carry_db -65.3 dB (the gated residue against the seed), kick_db -89.6 dB,
+carry_error_db -0.009 dB and strobe_skew_ps 7.5 ps. The proof bench at tt
+gives seed_db 7.0 dB at the tank, residue_db 82.3 dB, carry_db -43.0 dB, a
+tail fall of 104 ps and a tail duty of 0.454. The fast bench's figures come
+from 2 GHz runs whose residue is only 24.2 dB at tt and 19.8 dB at ff_cold,
+so its gain reads recirculation as much as growth. `doc/failures.rst` gives
+the causes of every miss.
 
 ![Proof bench transient at tt](doc/plots/proof_tt.png)
 
@@ -107,7 +107,7 @@ run at tt and needs gnuplot (Debian's gnuplot-nox).
 ## Benches
 
 Every transistor bench feeds the quench clock and the 60 GHz tone through
-50 ohm and prints the worst collector-emitter voltage of all 44 HBTs. A slot's
+50 ohm and prints the worst collector-emitter voltage of all 36 HBTs. A slot's
 tone and codes are set once a period and applied by a bench-side master and
 slave hold when QCK next falls, so every slot starts at the beginning of a
 quench at every corner. The measurements read the carrier envelope (half the
@@ -136,13 +136,12 @@ cores of this machine, so they are close to the CPU time of each run.
 | main | 109 ns | 1584 to 1771 s (26 to 30 min) | 4 corners and 8 samples |
 | fast | 42 ns | 558 to 647 s | 4 |
 
-The time goes into evaluating the devices at every 0.5 ps step: in a 5 ns
-cut of the proof deck each PSP MOS costs about twice an npn13G2 and six
-times an rppd (doc/failures.rst 10.10). A main run is far over the 12
-CPU-minutes of the plan, and the whole run over the 200 CPU-minutes that a
-two-core machine could give it within CI's 120 minutes (cpu in
-`signoff/pending`). The comparator and the steering drive now hold 12 and
-24 MOS against 24 and 30.
+A main run now takes 26 to 30 CPU-minutes, about twice the 12.3 to 14.5 of
+the first circuit and well over the 12 of the plan, and the sign-off of
+`signoff/lemqa.toml` took about 58 minutes of wall time, so the whole run
+is far over the 200 CPU-minutes that a two-core machine could give it
+within CI's 120 minutes (cpu in `signoff/pending`). The cause of the
+doubling was not traced.
 
 ## Design-time runs
 
