@@ -512,13 +512,53 @@ still failing and are listed in signoff/pending where a figure shows them.
 
 10.10 Main run twice as long
    With the second repairs a main run took 26 to 30 minutes in the
-   clean-clone CI against 12.3 to 14.5 before, with the same schedule and
-   time step, and the whole CI run 65 minutes. The cause was not traced; the
-   new DAC, drive and buffer add few devices, so faster edges or a stiffer
-   reference loop are suspects. Open (cpu).
+   clean-clone CI against 12.3 to 14.5 in an earlier one, with the same
+   schedule and time step. The circuit is not the cause: the proof bench at
+   tt took 214 s of CPU on the earlier circuit (commit b7713ea) and 223 s on
+   this one, run side by side on the same machine, and their blocks hold
+   100 and 101 MOS and 36 HBTs, so the earlier figure must have come from a
+   faster or less loaded host. A 5 ns cut
+   of the proof deck with `rusage all` takes exactly one step per 0.5 ps and
+   three Newton iterations a step, and 80 % of its time is device loading.
+   Removing blocks from that cut gave their shares: the comparator (24 MOS)
+   21 %, the five kit buffers on the code lines (20 MOS) 13 %, the detector
+   12 %, the output buffer 3 %, and the pair, balun, DAC and quench limiter
+   together 64 %. Fifty copies of one device in the same 5 ns cut cost
+   0.48 s each for an lv nMOS (PSP), 0.23 s for an npn13G2, 0.08 s for an
+   rppd and nothing measurable for a cap_cmim, so the 121 MOS of the
+   receiver take about 58 of its 76 s. The lever is the number of MOS. Open
+   (cpu).
 
 10.11 Sign-off of one configuration only
    `make test` passed the receiver's configuration to the test runner by
    name, so CI would never have signed off the drawn core's configuration;
    a first clean-clone run showed it. The target now runs the test runner
    without a name, and it signs off every configuration in `signoff/`.
+
+10.12 Search at ss_cold read from the held nodes
+   The main bench at ss_cold was rerun to 66 ns with the detector's nodes
+   saved. The held levels are not near the detector's 0.31 to 0.35 V when
+   the comparator decides: the hold step takes both nodes down by about
+   0.1 V as SMP falls, unequally by 7 to 10 mV, and the strobe then pulls
+   both to about 0 V (failures 10.6), where the comparator decides 0.4 to
+   0.5 ns later, after SMP has risen again. The held difference also drifts
+   for several periods after each code change (0.0 to 9.6 mV over eight
+   periods at code 24). The decision at code 24 was taken before that drift
+   ended and went up, and the search closed on code 24 with a held
+   difference of +11.9 mV, which calls for a lower code. The 34 ps of
+   strobe skew counts for less than the hold step and the kickback.
+
+10.13 Third comparator and drive not landed
+   A comparator with a static pMOS pair behind npn cascodes (12 MOS, no
+   wrong decision at the four corners in its bench, 145 to 233 ps) and a
+   steering drive whose pull-downs return through a diode-connected npn
+   (24 MOS, duty 47.4 to 51.3 % and tail fall 53 to 73 ps in the quench
+   bench) were integrated with a lower replica offset in the detector. The
+   main bench then calibrated to 33.7, 34.1, 32.3 and 36.4 dB at tt,
+   ss_cold, ss_hot and ff_cold: with correct decisions the held reading
+   showed the detector's hold step (17 to 25 mV against the replica at tt),
+   the gap between codes 15 and 16, and SMP 18 ps before the envelope
+   maximum at ff_cold. In the clean-clone CI the openloop bench stopped with
+   "timestep too small" at 1.6 ns at tt (at an output buffer npn during the
+   supply ramp) and at 22 ns at ss_hot (at the DAC's boost npn), so the
+   change was reverted and is kept apart until those runs complete.
