@@ -520,7 +520,7 @@ still failing and are listed in signoff/pending where a figure shows them.
    faster or less loaded host. A 5 ns cut
    of the proof deck with `rusage all` takes exactly one step per 0.5 ps and
    three Newton iterations a step, and 80 % of its time is device loading.
-   Removing blocks from that cut gave their shares: the comparator (24 MOS)
+   Removing blocks from that cut (schematic, tt) gave their shares: the comparator (24 MOS)
    21 %, the five kit buffers on the code lines (20 MOS) 13 %, the detector
    12 %, the output buffer 3 %, and the pair, balun, DAC and quench limiter
    together 64 %. Fifty copies of one device in the same 5 ns cut cost
@@ -536,8 +536,8 @@ still failing and are listed in signoff/pending where a figure shows them.
    without a name, and it signs off every configuration in `signoff/`.
 
 10.12 Search at ss_cold read from the held nodes
-   The main bench at ss_cold was rerun to 66 ns with the detector's nodes
-   saved. The held levels are not near the detector's 0.31 to 0.35 V when
+   The main bench at ss_cold (schematic, the circuits of this commit) was
+   rerun to 66 ns with the detector's nodes saved. The held levels are not near the detector's 0.31 to 0.35 V when
    the comparator decides: the hold step takes both nodes down by about
    0.1 V as SMP falls, unequally by 7 to 10 mV, and the strobe then pulls
    both to about 0 V (failures 10.6), where the comparator decides 0.4 to
@@ -553,12 +553,20 @@ still failing and are listed in signoff/pending where a figure shows them.
    wrong decision at the four corners in its bench, 145 to 233 ps) and a
    steering drive whose pull-downs return through a diode-connected npn
    (24 MOS, duty 47.4 to 51.3 % and tail fall 53 to 73 ps in the quench
-   bench) were integrated with a lower replica offset in the detector. The
-   main bench then calibrated to 33.7, 34.1, 32.3 and 36.4 dB at tt,
+   bench) were integrated with a lower replica offset in the detector
+   (commit 3b71cb6, schematic). The main bench then calibrated to 33.7, 34.1, 32.3 and 36.4 dB at tt,
    ss_cold, ss_hot and ff_cold: with correct decisions the held reading
    showed the detector's hold step (17 to 25 mV against the replica at tt),
    the gap between codes 15 and 16, and SMP 18 ps before the envelope
    maximum at ff_cold. In the clean-clone CI the openloop bench stopped with
    "timestep too small" at 1.6 ns at tt (at an output buffer npn during the
    supply ramp) and at 22 ns at ss_hot (at the DAC's boost npn), so the
-   change was reverted and is kept apart until those runs complete.
+   change was reverted. The cause is the comparator's saturated npn strobe
+   inverter: a 2.5 ns cut of the tt deck completes with the previous
+   comparator in place of the new one, and with the new one without its
+   3 x 3 um speed-up capacitor, but the openloop run at ss_hot then stopped
+   at 1.77 ns at that npn. With a thin-oxide inverter on VDD in its place
+   the openloop bench completes at tt and ss_hot and the comparator bench
+   still makes no wrong decision (184 ps at tt, 240 ps at ss_hot). That
+   fix has not been run at ss_cold and ff_cold nor in the main bench, and
+   is kept apart with the rest of the change.

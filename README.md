@@ -137,12 +137,12 @@ cores of this machine, so they are close to the CPU time of each run.
 | fast | 42 ns | 558 to 647 s | 4 |
 
 A main run now takes 26 to 30 CPU-minutes, about twice the 12.3 to 14.5 of
-the first circuit and well over the 12 of the plan, and the sign-off of
+an earlier clean-clone run and well over the 12 of the plan, and the sign-off of
 `signoff/lemqa.toml` took about 58 minutes of wall time, so the whole run
 is far over the 200 CPU-minutes that a two-core machine could give it
 within CI's 120 minutes (cpu in `signoff/pending`). The circuit did not
-double: run side by side, the proof bench took 214 s on the earlier circuit
-and 223 s on this one, and the time goes into evaluating each PSP MOS at
+double: run side by side, the proof bench at tt (schematic) took 214 s on
+the earlier circuit and 223 s on this one, and the time goes into evaluating each PSP MOS at
 every 0.5 ps step (doc/failures.rst 10.10).
 
 ## Design-time runs
