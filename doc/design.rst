@@ -208,9 +208,12 @@ is read from its growth start (the tail current at 10 % of its on level) to
 the next QCK fall, where the detector's sample switch opens.
 
 SMP is sensed from SWG and falls 4 to 59 ps after the tail current's 50 %
-fall over the corners (quench bench), and 7.5 to 48 ps after the envelope
-maximum in the receiver (main, strobe_skew_ps). The held reading falls about
-1.2 dB per 20 ps, so at ss_cold, 34 ps late, it reads 2.8 dB low and the
+fall over the corners (quench bench), and 7.5 to 48 ps from the envelope
+maximum in the receiver (main, strobe_skew_ps, which is printed without
+its sign), before it at ff_cold: at code 0 there QCK, which SMP's driver
+drives, falls 28 to 35 ps before the maximum (openloop at ff_cold, read
+off the waveform). The held reading falls about 1.2 dB per 20 ps, so at
+ss_cold, 34 ps late, it reads 2.8 dB low and the
 search stops one step high (failures 7.12 and 10.8). The present steering
 drive puts the quench 60 to 150 ps later against the quench clock than the
 first one did (at tt the tail turns on 499 ps and off 435 ps after the

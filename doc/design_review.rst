@@ -437,3 +437,10 @@ none was run. Figures are from the schematic unless the extraction is named.
      - Code 31 reaches 38.0 dB at ss_hot; the steps near code 31 were not
        read.
      - core bench at ss_hot (code 31)
+   * - R35
+     - The documents read gain and function as met, though the gain row
+       names the extracted core; at ff_cold QCK falls before the envelope
+       maximum.
+     - check, gain
+     - Documents corrected; extracted receiver open (layout).
+     - core bench, extracted; openloop at ff_cold

@@ -570,3 +570,18 @@ still failing and are listed in signoff/pending where a figure shows them.
    still makes no wrong decision (184 ps at tt, 240 ps at ss_hot). That
    fix has not been run at ss_cold and ff_cold nor in the main bench, and
    is kept apart with the rest of the change.
+
+10.14 Documents that read the schematic as the row
+   The results table called the function met and gave the gain as a
+   schematic figure, although the specification's gain row names the
+   extracted core, on which the core bench peaks at 12.4 mV at tt and 1.3
+   to 1.6 mV at the slow corners at code 31 and -50 dBm. The cause is that
+   the receiver benches simulate the schematic core (failures 9.8 and 9.9)
+   and the table reported what they print. The design note also put SMP
+   after the envelope maximum at every corner because strobe_skew_ps is
+   printed without its sign; at ff_cold, code 0, QCK falls 28 to 35 ps
+   before the maximum and the envelope grows another 2.2 to 2.3 dB (openloop
+   at ff_cold, schematic, read off its waveform). The README, the design
+   note and the pending rows now say so, and name the bench conditions
+   (VREF 0.6 V, 20 fF a side, one search after each reset). Open: a
+   receiver bench on the extracted core (layout).

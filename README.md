@@ -6,7 +6,9 @@ LNA chain. A cross-coupled npn13G2 oscillator is switched on by a 1 GHz quench
 clock with each chirp slice as its starting condition, grows for one on-phase
 and is quenched while still linear, so its output pulse keeps the amplitude and
 phase of the input. At power-up a binary search on the 5-bit tail DAC sets the
-regenerative gain to 30 dB against an external reference.
+regenerative gain to 30 dB against an external reference, on the schematic
+core; the extracted core does not yet reach 30 dB at tt, ss_cold and
+ss_hot.
 
 ```
  RFIN --> injection balun --> tank (L, Q 15) --> output buffer --> OUTP/OUTN
@@ -32,14 +34,23 @@ clone through `.ci/run`, on a commit with the circuits and benches of this
 one. Every figure is from the schematic, at the corner named, with the
 bench that printed it: the core is drawn and passes DRC and LVS, but the
 receiver benches do not simulate its extraction yet (section 6 of the
-design note). Rows that are not met, and parts that are not built, are
-listed in `signoff/pending`.
+design note). The specification's gain row names the extracted core, and
+on the extraction the core bench (`signoff/lemqa_core.toml`, code 31,
+-50 dBm) peaks at 12.4 mV at tt and 1.3 to 1.6 mV at ss_cold and ss_hot,
+so 30 dB is out of reach there with the drawn core. Rows that are not met,
+and parts that are not built, are listed in `signoff/pending`.
+
+Every receiver bench holds VREF at 0.6 V, which with a -40 dBm tone at RFIN
+during the search sets the 100 mV target at OUTP-OUTN, and loads OUTP and
+OUTN with 20 fF each. The search runs once after each reset and the code is
+then held, so the gain follows later changes of temperature and supply; a
+new reset repeats the search.
 
 | row | figure | bench | tt | ss_cold | ss_hot | ff_cold | limit | state |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | regeneration_db | proof | 39.2 dB | | | | >= 15 dB at tt | met |
-| function | step_error_db | main | 0.43 dB | 0.64 dB | 0.13 dB | 0.05 dB | <= 1 dB | met |
-| gain | gain_db | main | 32.0 dB | 34.6 dB | 30.1 dB | 30.8 dB | 26 to 34 dB | pending |
+| function | step_error_db | main | 0.43 dB | 0.64 dB | 0.13 dB | 0.05 dB | <= 1 dB | met on the schematic; with the extracted core the pair does not regenerate at ss_cold and ss_hot |
+| gain | gain_db | main | 32.0 dB | 34.6 dB | 30.1 dB | 30.8 dB | 26 to 34 dB | pending; missed with the extracted core at tt, ss_cold and ss_hot |
 | gain_mismatch | gain_db | main, 8 samples at tt | 28.9 to 33.8 dB | | | | 26 to 34 dB | met |
 | settle | settle_ns | main | 51.0 ns | 50.3 ns | 50.3 ns | 50.9 ns | <= 80 ns | met |
 | p1db | p1db_dbm | main | -41.5 dBm | -42.8 dBm | -36.1 dBm | -33.2 dBm | >= -38 dBm | pending |
@@ -58,7 +69,12 @@ listed in `signoff/pending`.
 | logic rows | | rtl, flow | | | | | | not built |
 
 The search ends on code 8 at tt, 24 at ss_cold, 16 at ss_hot and 0 at
-ff_cold, where code 0 already gives 31.1 dB (openloop). At ss_cold the held
+ff_cold, where code 0 already gives 31.1 dB (openloop). At ff_cold QCK
+falls before the envelope maximum, so the gain there is read low and the
+output pulse is larger: in the last three code-0 periods of the openloop run at
+ff_cold (schematic) QCK falls 28 to 35 ps before the maximum, and the
+envelope, read off that run's waveform as half the swing over one carrier
+period, grows another 2.2 to 2.3 dB after the fall. At ss_cold the held
 -40 dBm reading is 2.8 dB under its target (cal_error_db), because the
 sample switch opens 34 ps after the envelope maximum, so the search stops
 one step high. At tt the other figures of the main bench are:
