@@ -526,8 +526,12 @@ still failing and are listed in signoff/pending where a figure shows them.
    together 64 %. Fifty copies of one device in the same 5 ns cut cost
    0.48 s each for an lv nMOS (PSP), 0.23 s for an npn13G2, 0.08 s for an
    rppd and nothing measurable for a cap_cmim, so the 121 MOS of the
-   receiver take about 58 of its 76 s. The lever is the number of MOS. Open
-   (cpu).
+   receiver take about 58 of its 76 s. The lever is the number of MOS. The
+   clean-clone CI of commit a24916a, on the same circuits as the 26 to 30
+   minute run, took 10.7 to 12.0 minutes a main run and 97 s for the proof
+   bench (259 s before), so the host's speed moves the figure by a factor
+   of two or more and a main run is at the plan's 12 CPU-minutes at best.
+   Open (cpu).
 
 10.11 Sign-off of one configuration only
    `make test` passed the receiver's configuration to the test runner by

@@ -141,25 +141,26 @@ level, and read a sample up to the next fall of QCK.
 ## Run times
 
 The benches run single-threaded at a 0.5 ps maximum step. The times below
-are the elapsed times of each run in the clean-clone `.ci/run` of the
-circuits of this commit, with up to eight runs in parallel on the eight
-cores of this machine, so they are close to the CPU time of each run.
+are the elapsed times of each run in the clean-clone `.ci/run` of commit
+a24916a, which has the circuits and benches of this one, with up to eight
+runs in parallel on the eight cores of this machine, so they are close to
+the CPU time of each run.
 
 | bench | simulated time | time per run | runs |
 |---|---|---|---|
-| proof | 16 ns | 259 s | 1 |
-| openloop | 22 ns | 303 to 334 s | 4 |
-| main | 109 ns | 1584 to 1771 s (26 to 30 min) | 4 corners and 8 samples |
-| fast | 42 ns | 558 to 647 s | 4 |
+| proof | 16 ns | 97 s | 1 |
+| openloop | 22 ns | 128 to 156 s | 4 |
+| main | 109 ns | 641 to 718 s (10.7 to 12.0 min) | 4 corners and 8 samples |
+| fast | 42 ns | 241 to 291 s | 4 |
 
-A main run now takes 26 to 30 CPU-minutes, about twice the 12.3 to 14.5 of
-an earlier clean-clone run and well over the 12 of the plan, and the sign-off of
-`signoff/lemqa.toml` took about 58 minutes of wall time, so the whole run
-is far over the 200 CPU-minutes that a two-core machine could give it
-within CI's 120 minutes (cpu in `signoff/pending`). The circuit did not
-double: run side by side, the proof bench at tt (schematic) took 214 s on
-the earlier circuit and 223 s on this one, and the time goes into evaluating each PSP MOS at
-every 0.5 ps step (doc/failures.rst 10.10).
+The runs add up to about 165 CPU-minutes, and the sign-off of
+`signoff/lemqa.toml` took 1491 s of wall time. The same circuits took 26 to
+30 minutes a main run and 58 minutes for that sign-off in an earlier
+clean-clone run, and the proof bench 259 s against 97 s, so the time
+depends on the host by a factor of two or more. A main run is therefore
+at the 12 CPU-minutes of the plan at best, with no margin (cpu in
+`signoff/pending`); the time goes into evaluating each PSP MOS at every
+0.5 ps step (doc/failures.rst 10.10).
 
 ## Design-time runs
 
