@@ -210,9 +210,9 @@ the next QCK fall, where the detector's sample switch opens.
 SMP is sensed from SWG and falls 4 to 59 ps after the tail current's 50 %
 fall over the corners (quench bench), and 7.5 to 48 ps from the envelope
 maximum in the receiver (main, strobe_skew_ps, which is printed without
-its sign), before it at ff_cold: at code 0 there QCK, which SMP's driver
-drives, falls 28 to 35 ps before the maximum (openloop at ff_cold, read
-off the waveform). The held reading falls about 1.2 dB per 20 ps, so at
+its sign): after it at tt, ss_cold and ss_hot and before it at ff_cold, as
+the main runs' waveforms show in every phase period (schematic, clean-clone
+CI of commit 77d3dca). The held reading falls about 1.2 dB per 20 ps, so at
 ss_cold, 34 ps late, it reads 2.8 dB low and the
 search stops one step high (failures 7.12 and 10.8). The present steering
 drive puts the quench 60 to 150 ps later against the quench clock than the

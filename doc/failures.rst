@@ -583,9 +583,10 @@ still failing and are listed in signoff/pending where a figure shows them.
    the receiver benches simulate the schematic core (failures 9.8 and 9.9)
    and the table reported what they print. The design note also put SMP
    after the envelope maximum at every corner because strobe_skew_ps is
-   printed without its sign; at ff_cold, code 0, QCK falls 28 to 35 ps
-   before the maximum and the envelope grows another 2.2 to 2.3 dB (openloop
-   at ff_cold, schematic, read off its waveform). The README, the design
+   printed without its sign; at ff_cold SMP falls before the maximum in
+   every phase period of the main run, and the envelope still grows after
+   it (schematic, read off that run's waveform; no bench prints the sign or
+   the growth). The README, the design
    note and the pending rows now say so, and name the bench conditions
    (VREF 0.6 V, 20 fF a side, one search after each reset). Open: a
    receiver bench on the extracted core (layout).

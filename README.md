@@ -69,12 +69,12 @@ new reset repeats the search.
 | logic rows | | rtl, flow | | | | | | not built |
 
 The search ends on code 8 at tt, 24 at ss_cold, 16 at ss_hot and 0 at
-ff_cold, where code 0 already gives 31.1 dB (openloop). At ff_cold QCK
-falls before the envelope maximum, so the gain there is read low and the
-output pulse is larger: in the last three code-0 periods of the openloop run at
-ff_cold (schematic) QCK falls 28 to 35 ps before the maximum, and the
-envelope, read off that run's waveform as half the swing over one carrier
-period, grows another 2.2 to 2.3 dB after the fall. At ss_cold the held
+ff_cold, where code 0 already gives 31.1 dB (openloop). At ff_cold SMP
+and QCK fall before the envelope maximum, so the gain there is read low and
+the output pulse is larger: main prints strobe_skew_ps 43.3 ps there,
+without its sign, and the waveform of that run (schematic) shows the fall
+before the maximum in every phase period; no bench prints how much the
+envelope grows after the fall. At ss_cold the held
 -40 dBm reading is 2.8 dB under its target (cal_error_db), because the
 sample switch opens 34 ps after the envelope maximum, so the search stops
 one step high. At tt the other figures of the main bench are:
@@ -153,7 +153,7 @@ the CPU time of each run.
 | main | 109 ns | 641 to 718 s (10.7 to 12.0 min) | 4 corners and 8 samples |
 | fast | 42 ns | 241 to 291 s | 4 |
 
-The runs add up to about 165 CPU-minutes, and the sign-off of
+The elapsed times of the runs add up to about 165 minutes, and the sign-off of
 `signoff/lemqa.toml` took 1491 s of wall time. The same circuits took 26 to
 30 minutes a main run and 58 minutes for that sign-off in an earlier
 clean-clone run, and the proof bench 259 s against 97 s, so the time
