@@ -507,8 +507,25 @@ still failing and are listed in signoff/pending where a figure shows them.
    5.6 and 6.3 um gave 24.2 to 49.9 dB at tt and 1.1 to 16.3 dB at ss_hot,
    6.0 and 6.0 um gave 31.8 to 52.8 dB at tt and 7.1 to 28.0 dB at ss_hot,
    with the seed at ss_hot at -3.1 and -1.2 dB. The receiver benches
-   therefore keep the estimates; a shorter pair and tank layout and a trim
-   range for the extracted core are open.
+   kept the estimates until 9.10.
+
+9.10 Tank frequency with the extracted wiring
+   Most of the loss in 9.9 was the tank frequency, not the loop gain. The
+   wiring adds about 9 fF from each tank side to ground, 4 fF between the
+   sides and 10 fF between the damper nodes, which sit behind 0.3 pF, so the
+   tank fell from about 60 to 55 GHz at tt and further at the slow corners,
+   away from the 60 GHz tone. Lumping the extraction to ground, as 9.9 did,
+   left out the couplings between the sides. The tank capacitor is now
+   5.5 um square and the feedback capacitors 6.0 um, drawn and extracted:
+   code 31 grows at 60.3 GHz at tt and 58.4 to 63.1 GHz over the corners,
+   and the trim range on the extraction is 29.9 to 53.2 dB at tt, 20.8 to
+   39.3 dB at ss_cold, 18.1 to 39.6 dB at ss_hot and 27.2 to 56.3 dB at
+   ff_cold (core_trim in bench/blocks/drawn.toml). The residue row of the
+   drawn core is met at every corner. The schematics now carry the
+   extraction's wire loads, couplings included, so the receiver benches see
+   the drawn wiring; on the schematic they read 0.8 to 3.6 dB below the
+   extraction at code 0 and within 2.2 dB at code 31 (core_trim in
+   bench/blocks/core.toml).
 
 10.10 Main run twice as long
    With the second repairs a main run took 26 to 30 minutes in the

@@ -196,8 +196,8 @@ proc draw_sro_pair {} {
     set gap 3.0
     set floor 17.0
     set x_cx 0.0
-    set cx_w 6.95
-    set cf_w 5.1
+    set cx_w 5.5
+    set cf_w 6.0
     set cd_w 14.1
     set x_cf [expr {$cx_w/2 + 0.6 + $gap + $cf_w/2 + 0.6}]
     set x_cd [expr {$x_cf + $cf_w/2 + 0.6 + $gap + $cd_w/2 + 0.6}]

@@ -48,10 +48,23 @@ XMCB  TN   VCC  CB  VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24e-12 ad=3.04e-12 
 * -----------------------------------------------------------------------------
 * Estimated wire loads
 * -----------------------------------------------------------------------------
-XWBI  BI   VSS cparasitic c=2f
-XWEI  EI   VSS cparasitic c=2f
-XWCI  CI   VSS cparasitic c=2f
-XWCB  CB   VSS cparasitic c=2f
-XWEE  EE   VSS cparasitic c=2f
+* From the extraction of the drawn core at tt, rounded. The common gates'
+* drain and source straps couple each tank side to its own cascode node.
+XWTPCI TP   CI   cparasitic c=5.7f
+XWTNCB TN   CB   cparasitic c=5.8f
+XWCICB CI   CB   cparasitic c=4.0f
+XWCI   CI   VSS  cparasitic c=3.4f
+XWCB   CB   VSS  cparasitic c=3.7f
+XWCIVB CI   VBB  cparasitic c=2.3f
+XWCBEI CB   EI   cparasitic c=1.5f
+XWBI   BI   VSS  cparasitic c=5.1f
+XWBIVB BI   VBB  cparasitic c=2.3f
+XWBIEE BI   EE   cparasitic c=1.4f
+XWEI   EI   VSS  cparasitic c=5.0f
+XWEE   EE   VSS  cparasitic c=14.4f
+XWVBB  VBB  VSS  cparasitic c=7.6f
+XWIN   RFIN VSS  cparasitic c=9.9f
+XWINBI RFIN BI   cparasitic c=1.5f
+XWINEI RFIN EI   cparasitic c=1.2f
 
 .ends injection_balun

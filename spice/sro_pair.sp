@@ -22,12 +22,12 @@ XRBN  VB   BN   VSS rppd     w=0.5u l=3.85u
 * -----------------------------------------------------------------------------
 * Feedback ratio Cf/(Cf+Cbe) near 0.5, not 0.78, so the tank swings 1.5 times
 * further before the bases compress. The 30 pH tank halves make up the loop gain.
-XCFP  TN   BP       cap_cmim w=5.1u  l=5.1u
-XCFN  TP   BN       cap_cmim w=5.1u  l=5.1u
+XCFP  TN   BP       cap_cmim w=6.0u  l=6.0u
+XCFN  TP   BN       cap_cmim w=6.0u  l=6.0u
 
 * tank capacitance; it holds the tank near 170 ohm a side, which bounds the
 * saturated swing at ff_cold and code 31
-XCX   TP   TN       cap_cmim w=6.95u l=6.95u
+XCX   TP   TN       cap_cmim w=5.5u  l=5.5u
 
 * Two npn13G2 a side, not four. Four ran far below peak fT, and at ss_hot
 * the tail needed nearly four times the current of tt for 30 dB; with two at
@@ -64,12 +64,49 @@ XMDMP DP   DMP  DN  VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04e-12 ad=2.04e-12 p
 * -----------------------------------------------------------------------------
 * Estimated wire loads
 * -----------------------------------------------------------------------------
-XWTP  TP   VSS cparasitic c=4f
-XWTN  TN   VSS cparasitic c=4f
-XWBP  BP   VSS cparasitic c=2f
-XWBN  BN   VSS cparasitic c=2f
-XWT   TAIL VSS cparasitic c=4f
-XWDP  DP   VSS cparasitic c=2f
-XWDN  DN   VSS cparasitic c=2f
+* From the extraction of the drawn core at tt, rounded. The couplings between
+* the tank, the bases and the damper nodes set the tank frequency and the
+* feedback ratio, so they are kept as couplings, not lumped to ground.
+XWTP   TP   VSS  cparasitic c=8.8f
+XWTN   TN   VSS  cparasitic c=9.2f
+XWTT   TP   TN   cparasitic c=4.0f
+XWBP   BP   VSS  cparasitic c=5.6f
+XWBN   BN   VSS  cparasitic c=4.5f
+XWBB   BP   BN   cparasitic c=2.9f
+XWTNBP TN   BP   cparasitic c=2.5f
+XWTPBN TP   BN   cparasitic c=1.6f
+XWTPBP TP   BP   cparasitic c=0.8f
+XWTNBN TN   BN   cparasitic c=1.4f
+XWDP   DP   VSS  cparasitic c=9.7f
+XWDN   DN   VSS  cparasitic c=6.5f
+XWDD   DP   DN   cparasitic c=9.9f
+XWTPDP TP   DP   cparasitic c=1.5f
+XWTNDN TN   DN   cparasitic c=1.7f
+XWTNDP TN   DP   cparasitic c=0.8f
+XWBNDN BN   DN   cparasitic c=2.4f
+XWBPDP BP   DP   cparasitic c=0.7f
+XWBNDP BN   DP   cparasitic c=0.8f
+XWBPDN BP   DN   cparasitic c=0.6f
+XWVB   VB   VSS  cparasitic c=7.6f
+XWVDB  VDB  VSS  cparasitic c=6.8f
+XWVV   VB   VDB  cparasitic c=2.1f
+
+* emitters and the joints of the resistor halves
+XWEP1  EP1  VSS  cparasitic c=6.6f
+XWEP2  EP2  VSS  cparasitic c=6.6f
+XWEN1  EN1  VSS  cparasitic c=6.6f
+XWEN2  EN2  VSS  cparasitic c=6.6f
+XWEP13 EP1  EP3  cparasitic c=3.9f
+XWEP24 EP2  EP4  cparasitic c=3.9f
+XWEN13 EN1  EN3  cparasitic c=3.9f
+XWEN24 EN2  EN4  cparasitic c=3.9f
+XWEP3  EP3  VSS  cparasitic c=11f
+XWEP4  EP4  VSS  cparasitic c=11f
+XWEN3  EN3  VSS  cparasitic c=11f
+XWEN4  EN4  VSS  cparasitic c=11f
+XWEP3T EP3  TAIL cparasitic c=4.1f
+XWEP4T EP4  TAIL cparasitic c=4.1f
+XWEN3T EN3  TAIL cparasitic c=4.1f
+XWEN4T EN4  TAIL cparasitic c=4.1f
 
 .ends sro_pair

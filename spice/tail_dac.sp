@@ -121,14 +121,75 @@ XMU0_1  B0   NG    VSS  VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.65p ad=1.9p ps=1
 XMV0    B0   NG    SB   VSS  sg13_hv_nmos w=23.5u l=0.5u ng=2 as=6.228p ad=4.465p ps=24.56u pd=24.26u
 XMS0    ND   CODE0 B0   VSS  sg13_hv_nmos w=20u l=0.45u ng=2 as=5.3p ad=3.8p ps=21.06u pd=20.76u
 
-* estimated wire loads
-XWND  ND   VSS cparasitic c=30f
-XWREF NG   VSS cparasitic c=30f
-XWSB  SB   VSS cparasitic c=10f
-XWC4  C4D  VSS cparasitic c=10f
-XWT   TAIL VSS cparasitic c=4f
-XWNR  NR   VSS cparasitic c=4f
-XWG   SWG  VSS cparasitic c=6f
-XWGB  SWGB VSS cparasitic c=6f
+* -----------------------------------------------------------------------------
+* Estimated wire loads
+* -----------------------------------------------------------------------------
+* From the extraction of the drawn core at tt, rounded. Couplings of 5 fF and
+* more between signal nets are kept as couplings.
+XWND   ND    VSS   cparasitic c=167f
+XWNG   NG    VSS   cparasitic c=311f
+XWNDNG ND    NG    cparasitic c=63f
+XWNDNR ND    NR    cparasitic c=45f
+XWNDT  ND    TAIL  cparasitic c=45f
+XWNDB4 ND    B4    cparasitic c=34f
+XWNDB3 ND    B3    cparasitic c=22f
+XWNDB2 ND    B2    cparasitic c=12f
+XWNDB1 ND    B1    cparasitic c=7f
+XWNGSB NG    SB    cparasitic c=28f
+XWNGB4 NG    B4    cparasitic c=18f
+XWNGB3 NG    B3    cparasitic c=11f
+XWNGB2 NG    B2    cparasitic c=6f
+XWNGYB NG    YB    cparasitic c=8f
+XWNGPD NG    PD    cparasitic c=6f
+XWSB   SB    VSS   cparasitic c=57f
+XWSBB3 SB    B3    cparasitic c=24f
+XWSBB2 SB    B2    cparasitic c=14f
+XWSBB1 SB    B1    cparasitic c=8f
+XWSBB4 SB    B4    cparasitic c=7f
+XWSBC4 SB    C4D   cparasitic c=10f
+XWB4   B4    VSS   cparasitic c=67f
+XWB3   B3    VSS   cparasitic c=28f
+XWB2   B2    VSS   cparasitic c=13f
+XWB1   B1    VSS   cparasitic c=8f
+XWB0   B0    VSS   cparasitic c=11f
+XWB32  B3    B2    cparasitic c=37f
+XWB21  B2    B1    cparasitic c=36f
+XWB10  B1    B0    cparasitic c=36f
+XWC4D  C4D   VSS   cparasitic c=67f
+XWC4B  C4B   VSS   cparasitic c=30f
+XWC4DB C4D   C4B   cparasitic c=9f
+XWC4DN C4D   B4    cparasitic c=7f
+XWPD   PD    VSS   cparasitic c=79f
+XWYB   YB    VSS   cparasitic c=49f
+XWVP   VP    VSS   cparasitic c=13f
+XWYBVP YB    VP    cparasitic c=30f
+XWT    TAIL  VSS   cparasitic c=32f
+XWTGS  TAIL  GS    cparasitic c=9f
+XWNR   NR    VSS   cparasitic c=33f
+XWNRGB NR    GSB   cparasitic c=10f
+XWNRVB NR    VBR   cparasitic c=9f
+XWGS   GS    VSS   cparasitic c=30f
+XWGSB  GSB   VSS   cparasitic c=24f
+XWGGB  GS    GSB   cparasitic c=5f
+XWGSND GS    ND    cparasitic c=10f
+XWGBND GSB   ND    cparasitic c=10f
+XWG    SWG   VSS   cparasitic c=6f
+XWGB   SWGB  VSS   cparasitic c=8f
+XWSS   SWG   SWGB  cparasitic c=18f
+XWGGBS SWG   GSB   cparasitic c=6f
+XWVBR  VBR   VSS   cparasitic c=21f
+XWREF  IREF  VSS   cparasitic c=17f
+XWC4   CODE4 VSS   cparasitic c=21f
+XWC3   CODE3 VSS   cparasitic c=11f
+XWC2   CODE2 VSS   cparasitic c=5f
+XWC1   CODE1 VSS   cparasitic c=3f
+XWC0   CODE0 VSS   cparasitic c=3f
+XWC32  CODE3 CODE2 cparasitic c=7f
+XWC21  CODE2 CODE1 cparasitic c=8f
+XWC10  CODE1 CODE0 cparasitic c=9f
+XWER1  ER1   VSS   cparasitic c=7f
+XWER2  ER2   VSS   cparasitic c=7f
+XWER1N ER1   NR    cparasitic c=4.3f
+XWER2N ER2   NR    cparasitic c=4.3f
 
 .ends tail_dac
