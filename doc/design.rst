@@ -93,11 +93,14 @@ with the least headroom, with the values of section 1.
 ==================
 
 Every block is a hand-written SPICE subcircuit in ``spice/``, one block a
-file, with its estimated wire loads kept apart at the end of the file. The
-table below gives the function of each block, its main devices and the bench
-that was run on it alone. Figures are from the schematic at tt unless a
-corner is named; the block benches were run during the design of each block
-and were not repeated on the final commit unless the table says so.
+file, with its wire loads kept apart at the end of the file. The pair, the
+balun and the DAC carry the wiring of the drawn core's extraction at tt,
+couplings between signal nets included, so the receiver benches see the
+drawn wiring (failures 9.10). The table below gives the function of each
+block, its main devices and the bench that was run on it alone. Figures are
+from the schematic at tt unless a corner is named; the block benches were
+run during the design of each block and were not repeated on the final
+commit unless the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -108,24 +111,28 @@ and were not repeated on the final commit unless the table says so.
      - Block bench and result
    * - sro_pair
      - Two npn13G2 (Nx = 1) per side, each with a 10.6 ohm emitter
-       resistor drawn as two 32 um rppd halves in series; 5.1 x 5.1 um
-       cap_cmim feedback capacitors; bases at 0.865 VCC; a 6.95 um cap_cmim
-       across the tank. Damper: one 6/0.13 um sg13_lv nMOS coupled to TP and
-       TN through two 0.3 pF cap_cmim, its channel held at 0.233 VCC through
-       10 kohm, its gate on DMP.
-     - ``bench/blocks/core_tb.sp`` with bench-driven gates: quenched time
-       constant 24 to 33 ps over the corners, tail fall at code 31 47 to
-       57 ps, collector-emitter voltage at most 1.39 V. With four devices a
-       side the current for 30 dB spread 5.4 to 1 over the corners, because
-       the devices ran far below peak fT; two bring it to 4.3 to 1.
+       resistor drawn as two 32 um rppd halves in series; 6.0 x 6.0 um
+       cap_cmim feedback capacitors; bases at 0.865 VCC; a 5.5 um cap_cmim
+       across the tank, sized with the extracted wiring. Damper: one
+       6/0.13 um sg13_lv nMOS coupled to TP and TN through two 0.3 pF
+       cap_cmim, its channel held at 0.233 VCC through 10 kohm, its gate on
+       DMP.
+     - ``bench/blocks/core_tb.sp`` with bench-driven gates, rerun at the
+       four corners on this commit: quenched time constant 30 to 41 ps,
+       tail fall at code 31 57 to 65 ps, collector-emitter voltage at most
+       1.43 V. With four devices a side the current for 30 dB spread 5.4 to
+       1 over the corners, because the devices ran far below peak fT; two
+       bring it to 4.3 to 1.
    * - injection_balun
      - A common-base npn13G2 into TN (0.45 mA) whose emitter terminates
        RFIN, and a common-emitter npn13G2 into TP (1.4 mA, emitter resistor
        bypassed by 0.4 pF), under equal 16 um sg13_lv common gates with
        their gates at VCC, biased from one 0.2 mA replica: 12.4 mS at 60 GHz.
-     - Same bench: seed 8.1 dB at tt, 4.5 dB at ss_cold, 1.4 dB at ss_hot,
-       8.6 dB at ff_cold. Rerun at tt on this commit: seed 8.2 dB (core),
-       S11 -10.7 dB and reverse isolation 67.1 dB (devices).
+     - Same bench on this commit: seed 4.3 dB at tt, 3.7 dB at ss_cold,
+       0.0 dB at ss_hot and 3.6 dB at ff_cold; the extracted wiring costs
+       about 4 dB against the first estimates. S11 -10.7 dB and reverse
+       isolation 67.1 dB at tt (devices bench, before the wire loads of the
+       extraction).
    * - tail_dac
      - IREF (100 uA PTAT) mirrored eight times into a 408/0.5 um sg13_hv
        reference diode, plus a hot boost: IREF across an rppd gives a PTAT
@@ -141,14 +148,12 @@ and were not repeated on the final commit unless the table says so.
        charge of its edge. The 320 um steering pair has 35 ohm gate
        resistors and dumps into a replica of the pair's emitter node (two
        npn13G2 Nx = 2).
-     - Core bench with the previous output buffer: code 0 gives 16.3 to
-       21.7 dB and code 31 37.7 to 52.1 dB over the four corners, the step
-       near 30 dB is 0.40 to 1.80 dB, and the step from code 15 to 16
-       settles in 1.45 to 1.68 ns. Rerun at tt on this commit, with the
-       present output buffer: code 0 30.8 dB and code 31 52.8 dB, against
-       22.9 and 52.6 dB in the receiver's openloop bench at tt; the 8 dB
-       difference at code 0 was not traced. Openloop at ss_hot: code 31
-       38.5 dB; at ff_cold: code 0 31.1 dB.
+     - Core bench on this commit: code 0 gives 26.4, 19.5, 14.2 and
+       23.0 dB and code 31 53.0, 37.6, 37.4 and 56.2 dB at tt, ss_cold,
+       ss_hot and ff_cold; the code nearest 30 dB is 3, 19, 18 and 3, with
+       a step of 0.73 to 2.86 dB there. The step from code 15 to 16 settles
+       in 1.63 to 2.21 ns, slower than the 1.45 to 1.68 ns with the first
+       estimates, because ND and NG carry 440 to 460 fF of wiring.
    * - tank
      - 30.3 pH per half with 0.7615 ohm in series, Q = 15 at 60 GHz.
      - Resonance 57 to 64 GHz over the corners with the pair's capacitance.
@@ -162,10 +167,11 @@ and were not repeated on the final commit unless the table says so.
        other gate. SMPB is sensed from SWG, SMP is its inverse, QCK comes
        from SMP's driver through a 0.5-square rppd, STB is SMP inverted, DMP
        the NOR of the early on-phase and SMP. 30 MOS.
-     - ``bench/blocks/quench_tb.sp``: tail duty 42.1 to 47.2 %, tail fall
-       67 to 132 ps, SMP 4 to 59 ps after the tail's 50 % fall, toggles at
-       2 GHz at tt and ff_cold only, 5.49 mA from both rails at tt. Rerun at
-       tt on this commit: duty 45.3 %, tail fall 88.9 ps.
+     - ``bench/blocks/quench_tb.sp``, rerun at the four corners with the
+       DAC's extracted wiring on this commit: tail duty 44.1 to 50.8 %, tail
+       fall 70 to 114 ps, SMP from 17 ps before to 27 ps after the tail's
+       50 % fall, toggles at 2 GHz at tt and ff_cold only, 3.45 mA from VCC
+       and 2.28 mA from VDD at tt.
    * - output_buffer
      - npn13G2 (Nx = 2) followers with about 120 ohm base resistors; each
        sink is an npn13G2 (Nx = 1) whose base is driven from the opposite
@@ -207,20 +213,22 @@ corner, and the measurements count each period from that QCK fall. A sample
 is read from its growth start (the tail current at 10 % of its on level) to
 the next QCK fall, where the detector's sample switch opens.
 
-SMP is sensed from SWG and falls 4 to 59 ps after the tail current's 50 %
-fall over the corners (quench bench), and 7.5 to 48 ps from the envelope
-maximum in the receiver (main, strobe_skew_ps, which is printed without
-its sign): after it at tt, ss_cold and ss_hot and before it at ff_cold, as
-the main runs' waveforms show in every phase period (schematic, clean-clone
-CI of commit 77d3dca). The held reading falls about 1.2 dB per 20 ps, so at
-ss_cold, 34 ps late, it reads 2.8 dB low and the
-search stops one step high (failures 7.12 and 10.8). The present steering
-drive puts the quench 60 to 150 ps later against the quench clock than the
-first one did (at tt the tail turns on 499 ps and off 435 ps after the
-clock edges, quench bench). STB rises about 45 ps after SMP and the
-comparator decides in about 400 ps at tt, within the quench. QCK comes from
-SMP's driver through a 0.5-square rppd, rises with the next growth, and the
-logic samples DEC on the step clock, one period after its strobe.
+SMP is sensed from SWG and falls from 17 ps before to 27 ps after the tail
+current's 50 % fall over the corners (quench bench), and 20.7 to 51.6 ps
+from the envelope maximum in the receiver (main, strobe_skew_ps, which is
+printed without its sign). As read off the main runs' waveforms in the
+phase periods (schematic, clean-clone CI of commit 7e7f49b), it falls
+after the maximum at ss_cold and ss_hot, before it at ff_cold, and on
+either side of it at tt. The held reading falls about
+1.2 dB per 20 ps after the maximum (failures 7.12 and 10.8), and the
+-40 dBm output lands between 0.39 dB under and 1.09 dB over its target
+(cal_error_db, main). The steering drive puts the quench 60 to 150 ps
+later against the quench clock than the first one did (at tt the tail
+turns on 535 ps and off 477 ps after the clock edges, quench bench). STB
+rises about 45 ps after SMP and the comparator decides in about 400 ps at
+tt, within the quench. QCK comes from SMP's driver through a 0.5-square
+rppd, rises with the next growth, and the logic samples DEC on the step
+clock, one period after its strobe.
 
 5. Calibration logic
 ====================
@@ -239,7 +247,7 @@ front of it. A step samples the decision of the period before it, so each bit
 takes five steps (ten quench periods) and, at its last step, the majority of
 the decisions grown three, five and seven periods after the code changed
 clears the bit under trial when the envelope was above the reference. The
-next lower bit is then set for trial. DONE rises with the last bit, 50.9 ns
+next lower bit is then set for trial. DONE rises with the last bit, 50.0 ns
 after the reset release in the main bench at tt (schematic).
 
 The table below lists the ports.
@@ -303,27 +311,70 @@ pair's left with its collector lines at the heights of the pair's buses.
    :widths: 40 60
 
    * - Check (``signoff run signoff/lemqa_core.toml``)
-     - Result on this commit
+     - Result
    * - DRC, the kit's KLayout deck
      - no violation
    * - LVS, Magic and netgen
      - 100 devices and 14 ports match
    * - Extraction
-     - 1.9 pF of wiring capacitance; 24 and 27 fF on TP and TN, 14 fF on
+     - 1.9 pF of wiring capacitance; 24 and 26 fF on TP and TN, 14 fF on
        each base, 115 fF on TAIL
    * - core_residue (extracted, code 31, -50 dBm)
-     - 24.3, 7.6, 9.2 and 52.0 dB at tt, ss_cold, ss_hot and ff_cold
-       against 30 dB: not met
+     - 56.8, 43.6, 45.1 and 58.4 dB at tt, ss_cold, ss_hot and ff_cold
+       against 30 dB: met, and the configuration signs off (SIGNOFF PASS in
+       the clean-clone CI of commit 7e7f49b)
    * - Planted fault: one pair unit drawn on the wrong side
      - caught by LVS
 
-The core regenerates too little on its extraction, because the wiring
-loads the tank and the bases far more than the schematic's estimates
-(failures 9.7 and 9.9), and Magic extracts every gate finger as a
-transistor, which makes a receiver bench about five times slower. The
-receiver benches therefore still simulate the schematic core with its
-estimated wire loads; the blocks are compared in LVS without those loads
-(``build/lvs/``, made by ``make layout``).
+The tank and feedback capacitors are sized for the extracted wiring
+(failures 9.10). The table below gives the trim range on the extraction,
+from ``signoff sim bench/blocks/drawn.toml core_trim`` (code 0, 16 and 31
+at -50 dBm, the output peak over the 1 mV source, and the carrier frequency
+late in the growth at code 31), beside the schematic with the extraction's
+wire loads (``bench/blocks/core.toml``, same deck).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 (dB)
+     - Code 16 (dB)
+     - Code 31 (dB)
+     - Frequency at code 31 (GHz)
+     - Schematic, codes 0 / 16 / 31 (dB)
+   * - tt
+     - 29.9
+     - 47.7
+     - 53.2
+     - 60.3
+     - 26.7 / 47.4 / 53.0
+   * - ss_cold
+     - 20.8
+     - 29.5
+     - 39.3
+     - 59.3
+     - 20.0 / 27.9 / 37.7
+   * - ss_hot
+     - 18.1
+     - 30.7
+     - 39.6
+     - 58.4
+     - 15.0 / 28.5 / 37.5
+   * - ff_cold
+     - 27.2
+     - 54.4
+     - 56.3
+     - 63.1
+     - 23.6 / 54.4 / 56.2
+
+30 dB lies inside the trim range at every corner on the extraction. The
+schematic reads 0.1 to 3.6 dB lower, so a search on the schematic can end
+on a higher code than one on the extraction would.
+Magic extracts every gate finger as a transistor (failures 9.8), which makes
+a receiver bench on the extraction about five times slower, so the receiver
+benches simulate the schematic blocks with the extraction's wire loads; the
+blocks are compared in LVS without those loads (``build/lvs/``, made by
+``make layout``).
 
 .. image:: plots/lemqa_core_layout.png
    :alt: drawn core
@@ -339,12 +390,10 @@ hot at 1.42 V (ff_hot_low), the MOS slow against fast passives and HBTs and
 the reverse (ss_mos_fast_rc, ff_mos_slow_rc, ss_mos_fast_hbt,
 ff_mos_slow_hbt), and the two skewed MOS corners (sf, fs). These runs are
 not part of the sign-off; their results are in the table below, all from
-the schematic. The proof columns were run on the circuits of this commit.
-The core, quench and output columns come from each block's own runs during
-its design: the quench and output benches used the files of this commit,
-but the core bench still held the previous output buffer, which at tt moves
-its code-0 gain by about 8 dB (section 3), so its crossed-corner codes are
-indicative only.
+the schematic. The proof, core and quench columns were run on the circuits
+of commit 7e7f49b, with the extraction's wire loads. The output column
+comes from the output bench's runs during its design; that bench holds
+none of the blocks that changed since.
 
 The proof bench runs the whole receiver at code 16; the core, quench and
 output benches run their blocks alone. The comparator bench makes 4 to 18
@@ -368,109 +417,112 @@ correctly at ss_mos_fast_rc and ss_mos_fast_hbt.
      - 2 GHz (quench)
      - Buffer compression dB at 250 mV (output)
    * - ss_cold_high
-     - 25.6 dB
-     - 8.5 dB
-     - 72.6 dB
-     - 46.2
-     - 24.5 dB
-     - 43.8 dB
-     - code 15, 28.3 dB (in the gap to code 16)
-     - 44.4
-     - 88
+     - 26.0 dB
+     - 5.6 dB
+     - 54.0 dB
+     - 44.8
+     - 24.7 dB
+     - 45.2 dB
+     - code 15, 28.7 dB; code 16 35.0 dB
+     - 45.4
+     - 95
      - no
      - 0.31
    * - ff_hot_low
-     - 49.8 dB
-     - 3.8 dB
-     - 94.8 dB
-     - 43.7
-     - 44.0 dB
-     - 52.3 dB
+     - 53.4 dB
+     - 0.5 dB
+     - 77.8 dB
+     - 43.4
+     - 48.0 dB
+     - 56.0 dB
      - no (code 0 above 34 dB)
-     - 43.1
-     - 89
+     - 43.3
+     - 101
      - yes
      - 0.25
    * - ss_mos_fast_rc
-     - 14.3 dB
-     - 0.7 dB
-     - 97.7 dB
-     - 39.8
-     - 6.1 dB
-     - 24.6 dB
-     - no (code 31 under 26 dB)
-     - 38.3
-     - 140
+     - 13.9 dB
+     - -2.7 dB
+     - 89.2 dB
+     - 37.4
+     - 4.8 dB
+     - 27.8 dB
+     - code 31, 27.8 dB (the top code)
+     - 36.0
+     - 173
      - no
      - 0.96
    * - ff_mos_slow_rc
-     - 38.9 dB
-     - 12.5 dB
-     - 76.4 dB
-     - 41.6
-     - 44.8 dB
-     - 50.9 dB
+     - 42.0 dB
+     - 10.1 dB
+     - 60.8 dB
+     - 43.7
+     - 47.4 dB
+     - 55.7 dB
      - no (code 0 above 34 dB)
-     - 47.7
-     - 68
-     - yes
+     - 48.4
+     - 69
+     - no
      - 0.05
    * - ss_mos_fast_hbt
-     - 45.0 dB
-     - 8.3 dB
-     - 66.5 dB
-     - 41.7
-     - 48.3 dB
-     - 51.5 dB
+     - 48.1 dB
+     - 5.0 dB
+     - 56.4 dB
+     - 40.9
+     - 51.9 dB
+     - 56.0 dB
      - no (code 0 above 34 dB)
-     - 41.2
-     - 137
+     - 41.0
+     - 148
      - no
      - 0.32
    * - ff_mos_slow_hbt
-     - 20.6 dB
-     - 4.4 dB
-     - 106.0 dB
-     - 42.9
-     - 13.2 dB
-     - 41.1 dB
-     - code 22, 30.1 dB
-     - 47.2
+     - 21.4 dB
+     - 1.3 dB
+     - 84.9 dB
+     - 42.4
+     - 12.6 dB
+     - 45.3 dB
+     - code 19, 30.7 dB
+     - 48.4
      - 67
      - yes
      - 0.23
    * - sf
-     - 38.9 dB
-     - 6.9 dB
-     - 78.6 dB
-     - 45.9
-     - 21.7 dB
-     - 49.7 dB
-     - code 10, 30.0 dB
-     - 44.0
-     - 92
+     - 39.0 dB
+     - 3.8 dB
+     - 61.5 dB
+     - 44.5
+     - 26.8 dB
+     - 52.9 dB
+     - code 2, 29.7 dB
+     - 44.8
+     - 100
      - yes
      - 0.30
    * - fs
-     - 39.5 dB
-     - 7.1 dB
-     - 86.4 dB
-     - 44.5
-     - 22.0 dB
-     - 50.0 dB
-     - code 11, 29.8 dB
-     - 42.7
-     - 87
+     - 40.1 dB
+     - 4.0 dB
+     - 70.2 dB
+     - 42.4
+     - 26.2 dB
+     - 53.1 dB
+     - code 3, 30.2 dB
+     - 43.0
+     - 103
      - yes
      - 0.30
 
 Where the HBT, capacitor and resistor corners do not move with the MOS and
 the temperature, the base current and the hot boost no longer centre the
-trim range, and five of the eight corners cannot be calibrated
-(failures 10.9). The steering drive and the output buffer keep working at
-every crossed corner, with the same misses as at the locked ones (duty,
-fall, 2 GHz at the slow MOS corners, compression at the slow ones). These
-results are on ``crossed-corners`` in ``signoff/pending``.
+trim range. Three of the eight corners cannot be calibrated, because
+code 0 already gives 47.4 to 51.9 dB; at ss_mos_fast_rc only the top code
+reaches the window, and at ss_cold_high 30 dB falls in the gap between
+codes 15 and 16 (failures 10.9). The steering drive and the output buffer
+keep working at every crossed corner, with the same misses as at the
+locked ones (duty, fall, 2 GHz at the slow MOS corners and at
+ff_mos_slow_rc, compression at the slow ones). These results are on
+``crossed-corners`` in ``signoff/pending``.
 
 
 8. Planted faults
@@ -495,4 +547,4 @@ deliberate test bug.
      - a dropped digit in the width of the DAC's base segment (69.6 um
        instead of 696 um), 7 units instead of 70
      - ``function_typical`` in ``signoff/lemqa.toml``: the proof bench's
-       regeneration at code 16 falls from 39.2 to 11.4 dB at tt
+       regeneration at code 16 falls from 39.6 to 10.6 dB at tt

@@ -118,8 +118,11 @@ with the state of the design that answers them.
        window lowers it further, so the calibrated gain falls toward 11 to
        15 dB at the band edges.
      - gain over the band
-     - Holds. At code 8 and tt the gain at -50 dBm is 31.8 dB at 60 GHz,
-       21.4 dB at 57 GHz and 15.8 dB at 64 GHz. Open: gain and phase are to
+     - Holds. At code 8 and tt the gain at -50 dBm was 31.8 dB at 60 GHz,
+       21.4 dB at 57 GHz and 15.8 dB at 64 GHz before the core was sized for
+       its extraction. On the present circuits the same bench reads 8.4,
+       5.2 and 8.8 dB, below the 18.9 dB that openloop gives at code 0, so
+       the bench itself is suspect (failures 9.11). Open: gain and phase are to
        be measured at 57, 60 and 64 GHz under the same limits, and a switched
        cap_cmim tuning bank is to be added to the tank. Listed in
        signoff/pending.
@@ -324,10 +327,10 @@ corner is named.
        118 ns, or leaves no settled -40 dBm period.
      - settle, cal_error
      - Rejected: the calibration slot starts at 0 and holds the reset
-       release. DONE comes at 60.9 ns, the -40 dBm tone holds to 65.75 ns,
+       release. DONE comes at 60.0 ns, the -40 dBm tone holds to 65.75 ns,
        and cal_error_db is taken in the -40 dBm step of the sweep after
        calibration.
-     - main: ``settle_ns`` 50.9 ns, ``cal_error_db``
+     - main: ``settle_ns`` 50.0 ns at tt, ``cal_error_db``
    * - R23
      - Main at 109 ns cannot meet 12 CPU-minutes, and the whole CI run comes
        to 248 to 292 CPU-minutes.
@@ -368,18 +371,19 @@ none was run. Figures are from the schematic unless the extraction is named.
        about 16 dB low.
      - risk, gain
      - Open. At the locked corners the 30 dB code lies clear of the gap
-       (codes 11, 19, 17 and 6 in the core bench); at ss_cold_high it falls
+       (codes 3, 19, 18 and 3 in the core bench); at ss_cold_high it falls
        into it.
-     - core bench at ss_cold_high (crossed): code 15 at 28.3 dB, a step of
-       5.84 dB to code 16
+     - core bench at ss_cold_high (crossed): code 15 at 28.7 dB, a step of
+       6.22 dB to code 16
    * - R26
      - The hot boost follows temperature alone, so a fast MOS and HBT at
        85 C, or an rppd corner that does not move with the HBT, leaves 30 dB
        outside the range.
      - risk, gain
      - Open (doc/failures.rst 10.9).
-     - core bench at the eight crossed corners: five cannot be calibrated
-       (code 0 at 44.0 to 48.3 dB, or code 31 at 24.6 dB)
+     - core bench at the eight crossed corners: three cannot be calibrated
+       (code 0 at 47.4 to 51.9 dB); at ss_mos_fast_rc only code 31 reaches
+       the window (27.8 dB)
    * - R27
      - With 4 to 6 wrong decisions in 10 at the slow corners the vote is a
        coin toss, and the held nodes in the comparator bench are smaller
@@ -393,23 +397,25 @@ none was run. Figures are from the schematic unless the extraction is named.
        and the VDD trip point, not the end of growth.
      - risk, gain
      - Open (sample-window).
-     - quench bench: SMP 4 to 59 ps after the tail's 50 % fall; main:
-       strobe_skew_ps 7.5 to 48 ps, and cal_error_db 2.78 dB at ss_cold
+     - quench bench: SMP from 17 ps before to 27 ps after the tail's 50 %
+       fall; main: strobe_skew_ps 20.7 to 51.6 ps, and cal_error_db -0.39
+       to 1.09 dB
    * - R29
      - The search leaves the gain one step or less under 30 dB, and with a
        2.25 dB step, the detector's bias and 3 sigma of its offset the
        calibrated gain can reach 25.8 dB.
      - risk, gain
      - Open; the reference is not moved by half a step.
-     - main: gain 30.1 to 34.6 dB over the corners (34.6 dB at ss_cold,
-       not met) and 28.9 to 33.8 dB over the eight samples at tt
+     - main: gain 30.2 to 31.5 dB over the corners and 26.4 to 32.4 dB
+       over the eight samples at tt (schematic with the extracted wiring)
    * - R30
      - The npn sinks of the output buffer saturate at the slow corners, so
        the buffer compresses before -38 dBm.
      - risk, P1dB
-     - Open (p1db).
+     - P1dB met on the schematic at every corner; the buffer itself still
+       compresses (output-buffer).
      - output bench: 1.06 and 1.12 dB of compression at 250 mV at ss_cold
-       and ss_hot
+       and ss_hot; main: P1dB -37.8 to -33.9 dBm
    * - R31
      - DEC settles 0.82 to 1.00 ns after QCK rises, later than the 0.83 ns
        that the logic timing check assumes.
@@ -422,25 +428,29 @@ none was run. Figures are from the schematic unless the extraction is named.
      - check, residue
      - The quench is not disturbed at ff_cold in the receiver.
      - output bench at ff_cold (input resistance -2.0 kohm); main at
-       ff_cold: residue_db 97.7 dB, kick_db -81.3 dB
+       ff_cold: residue_db 75.6 dB, kick_db -71.8 dB
    * - R33
      - Only the step from code 15 to 16 is shown to settle; the search's
        real first moves are 16 to 8 and 16 to 24, and at 2 GHz the vote's
        first decision comes 1.5 ns after the step.
      - check, settle
      - Not run for 16 to 8 and 16 to 24.
-     - core bench: 15 to 16 settles in 1.45 to 1.68 ns
+     - core bench: 15 to 16 settles in 1.63 to 2.21 ns
    * - R34
      - At ss_hot code 31 puts about 1.5 mA through each device, past the
        peak of fT, so the upper codes buy little gain.
      - check, gain
-     - Code 31 reaches 38.0 dB at ss_hot; the steps near code 31 were not
-       read.
-     - core bench at ss_hot (code 31)
+     - Open (trim-range). Code 31 gives 37.4 dB at ss_hot in the core
+       bench but 31.9 dB in the receiver, where the search ends on code 31;
+       the steps near code 31 were not read.
+     - core bench and openloop at ss_hot (code 31); main at ss_hot
    * - R35
      - The documents read gain and function as met, though the gain row
        names the extracted core; at ff_cold QCK falls before the envelope
        maximum.
      - check, gain
-     - Documents corrected; extracted receiver open (layout).
-     - core bench, extracted; openloop at ff_cold
+     - Documents corrected. The core is now sized for its extraction and
+       the schematics carry its wiring (failures 9.10); the receiver on the
+       extraction itself is open (layout).
+     - core bench, extracted; core_trim on the extraction; openloop at
+       ff_cold

@@ -494,7 +494,11 @@ still failing and are listed in signoff/pending where a figure shows them.
    the HBT, capacitor and resistor corners move together. Where they do not,
    five of the eight crossed corners cannot be calibrated (core bench):
    code 0 already gives 44.0 to 48.3 dB at ff_hot_low, ff_mos_slow_rc and
-   ss_mos_fast_hbt, and code 31 only 24.6 dB at ss_mos_fast_rc. Open.
+   ss_mos_fast_hbt, and code 31 only 24.6 dB at ss_mos_fast_rc. With the
+   core sized for its extraction (9.10) code 0 gives 47.4 to 51.9 dB at
+   those three corners, code 31 reaches 27.8 dB at ss_mos_fast_rc, inside
+   the window only at the top code, and at ss_cold_high code 15 gives
+   28.7 dB and code 16 35.0 dB (core bench, rerun). Open.
 
 9.9 Extracted wiring on the second core
    Redrawn for two devices a side and the segmented DAC, the core passes DRC
@@ -527,6 +531,16 @@ still failing and are listed in signoff/pending where a figure shows them.
    extraction at code 0 and within 2.2 dB at code 31 (core_trim in
    bench/blocks/core.toml).
 
+9.11 Band-edge bench after the retune
+   On the circuits of 9.10 the band-edge bench (bench/blocks/top.toml,
+   code 8, -50 dBm, from rest with uic) reads 8.4 dB at 60 GHz, 5.2 dB at
+   57 GHz and 8.8 dB at 64 GHz at tt, against 31.8, 21.4 and 15.8 dB on the
+   earlier core, and below the 18.9 dB that the openloop bench gives at
+   code 0. Reading the sample in the seventeenth period instead of the
+   ninth gave the same figures, so it is not a slow start of the DAC, whose
+   own start-up bench settles in 8.1 ns at tt. The cause was not traced.
+   Open (band-edges).
+
 10.10 Main run twice as long
    With the second repairs a main run took 26 to 30 minutes in the
    clean-clone CI against 12.3 to 14.5 in an earlier one, with the same
@@ -548,7 +562,10 @@ still failing and are listed in signoff/pending where a figure shows them.
    minute run, took 10.7 to 12.0 minutes a main run and 97 s for the proof
    bench (259 s before), so the host's speed moves the figure by a factor
    of two or more and a main run is at the plan's 12 CPU-minutes at best.
-   Open (cpu).
+   The clean-clone CI of commit 7e7f49b took 33 to 38 minutes a main run,
+   while the proof bench at tt took 275 s of CPU on commit cc0bf9f and
+   271 s on 7e7f49b side by side, so the extracted wire loads cost no
+   time and the host again set the factor. Open (cpu).
 
 10.11 Sign-off of one configuration only
    `make test` passed the receiver's configuration to the test runner by
