@@ -315,10 +315,10 @@ pair's left with its collector lines at the heights of the pair's buses.
    * - DRC, the kit's KLayout deck
      - no violation
    * - LVS, Magic and netgen
-     - 100 devices and 14 ports match
+     - 97 devices and 14 ports match
    * - Extraction
-     - 1.9 pF of wiring capacitance; 24 and 26 fF on TP and TN, 14 fF on
-       each base, 115 fF on TAIL
+     - 2.3 pF of wiring capacitance (pex, wiring_fF 2311); 24 and 26 fF on
+       TP and TN, 14 fF on each base, 115 fF on TAIL
    * - core_residue (extracted, code 31, -50 dBm)
      - 56.8, 43.6, 45.1 and 58.4 dB at tt, ss_cold, ss_hot and ff_cold
        against 30 dB: met, and the configuration signs off (SIGNOFF PASS in
@@ -328,7 +328,8 @@ pair's left with its collector lines at the heights of the pair's buses.
 
 The tank and feedback capacitors are sized for the extracted wiring
 (failures 9.10). The table below gives the trim range on the extraction,
-from ``signoff sim bench/blocks/drawn.toml core_trim`` (code 0, 16 and 31
+from ``signoff sim bench/blocks/drawn.toml core_trim`` on the circuits of
+commit f3c6f58 (code 0, 16 and 31
 at -50 dBm, the output peak over the 1 mV source, and the carrier frequency
 late in the growth at code 31), beside the schematic with the extraction's
 wire loads (``bench/blocks/core.toml``, same deck).
