@@ -517,9 +517,11 @@ still failing and are listed in signoff/pending where a figure shows them.
    Most of the loss in 9.9 was the tank frequency, not the loop gain. The
    wiring adds about 9 fF from each tank side to ground, 4 fF between the
    sides and 10 fF between the damper nodes, which sit behind 0.3 pF, so the
-   tank fell from about 60 to 55 GHz at tt and further at the slow corners,
-   away from the 60 GHz tone. Lumping the extraction to ground, as 9.9 did,
-   left out the couplings between the sides. The tank capacitor is now
+   tank fell well below the 60 GHz tone. That was found in working copies of
+   the core bench with these loads added group by group; no committed bench
+   prints the frequency of the core before the change. Lumping the
+   extraction to ground, as 9.9 did, left out the couplings between the
+   sides. The tank capacitor is now
    5.5 um square and the feedback capacitors 6.0 um, drawn and extracted:
    code 31 grows at 60.3 GHz at tt and 58.4 to 63.1 GHz over the corners,
    and the trim range on the extraction is 29.9 to 53.2 dB at tt, 20.8 to
@@ -536,9 +538,10 @@ still failing and are listed in signoff/pending where a figure shows them.
    code 8, -50 dBm, from rest with uic) reads 8.4 dB at 60 GHz, 5.2 dB at
    57 GHz and 8.8 dB at 64 GHz at tt, against 31.8, 21.4 and 15.8 dB on the
    earlier core, and below the 18.9 dB that the openloop bench gives at
-   code 0. Reading the sample in the seventeenth period instead of the
-   ninth gave the same figures, so it is not a slow start of the DAC, whose
-   own start-up bench settles in 8.1 ns at tt. The cause was not traced.
+   code 0. A working copy of the bench that read the seventeenth period
+   instead of the ninth gave the same figures, so it is not a slow start of
+   the DAC, whose own start-up bench (core_startup in bench/blocks/core.toml)
+   settles in 8.1 ns at tt. The cause was not traced.
    Open (band-edges).
 
 10.10 Main run twice as long
