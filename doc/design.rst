@@ -368,7 +368,9 @@ wire loads (``bench/blocks/core.toml``, same deck).
      - 63.1
      - 23.6 / 54.4 / 56.2
 
-30 dB lies inside the trim range at every corner on the extraction. The
+30 dB lies inside the trim range at the four sign-off corners on the
+extraction. At fast transistors and 85 C code 0 already gives 48.0 dB, so the
+gain cannot be calibrated there (crossed-corners in signoff/pending). The
 schematic reads 0.1 to 3.6 dB lower, so a search on the schematic can end
 on a higher code than one on the extraction would.
 Magic extracts every gate finger as a transistor (failures 9.8), which makes

@@ -454,3 +454,9 @@ none was run. Figures are from the schematic unless the extraction is named.
        extraction itself is open (layout).
      - core bench, extracted; core_trim on the extraction; openloop at
        ff_cold
+   * - R36
+     - "Every corner" for the trim range reads as the specification's
+       ranges, and the ff_cold gain is read before the output maximum.
+     - check, gain
+     - Documents now say four sign-off corners and that ff_cold reads low.
+     - crossed core bench at ff_hot_low; main at ff_cold

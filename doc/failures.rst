@@ -627,3 +627,11 @@ still failing and are listed in signoff/pending where a figure shows them.
    note and the pending rows now say so, and name the bench conditions
    (VREF 0.6 V, 20 fF a side, one search after each reset). Open: a
    receiver bench on the extracted core (layout).
+
+10.15 Trim range stated for every corner, ff_cold gain read early
+   The README and design note section 6 said that 30 dB lies inside the
+   trim range at every corner, which a reader takes as the specification's
+   ranges; at fast transistors and 85 C (ff_hot_low, core bench) code 0
+   already gives 48.0 dB. The README also named SMP before the envelope
+   maximum at ff_cold without saying that the table's gain there is read
+   low. Both now say so.

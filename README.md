@@ -7,8 +7,9 @@ clock with each chirp slice as its starting condition, grows for one on-phase
 and is quenched while still linear, so its output pulse keeps the amplitude and
 phase of the input. At power-up a binary search on the 5-bit tail DAC sets the
 regenerative gain to 30 dB against an external reference. The core is
-drawn, and on its extraction 30 dB lies inside the trim range at every
-corner.
+drawn, and on its extraction 30 dB lies inside the trim range at the four
+sign-off corners. At fast transistors and 85 C code 0 already gives 48.0 dB,
+so the gain cannot be calibrated there (crossed-corners in signoff/pending).
 
 ```
  RFIN --> injection balun --> tank (L, Q 15) --> output buffer --> OUTP/OUTN
@@ -80,7 +81,9 @@ the openloop bench, so the calibrated gain there has no code to spare
 0.39 dB under and 1.09 dB over its 100 mV target (cal_error_db), and
 strobe_skew_ps, printed without its sign, is 20.7 to 51.6 ps; the main
 runs' waveforms put SMP after the envelope maximum at ss_cold and ss_hot,
-before it at ff_cold and on either side of it at tt. At tt the other
+before it at ff_cold and on either side of it at tt. At ff_cold the gain
+is therefore read low, and the output pulse at OUTP-OUTN is larger than the
+table gives. At tt the other
 figures of the main bench are: carry_db -45.5 dB (the gated residue
 against the seed), kick_db -94.4 dB and carry_error_db -0.033 dB. The
 proof bench at tt gives seed_db 3.9 dB at the tank, residue_db 65.3 dB,
