@@ -635,3 +635,20 @@ still failing and are listed in signoff/pending where a figure shows them.
    already gives 48.0 dB. The README also named SMP before the envelope
    maximum at ff_cold without saying that the table's gain there is read
    low. Both now say so.
+
+10.16 Compression hidden by the integration and by the read window
+   Gear integration at the 0.5 ps step damps the 60 GHz oscillator by an
+   amount that changes with the corner. The openloop bench at ss_cold read
+   16.9, 25.4 and 34.6 dB at codes 0, 16 and 31 with gear, 19.3, 29.1 and
+   38.3 dB with trap at 0.5 ps and 19.5, 29.4 and 38.6 dB with trap at
+   0.25 ps. With gear the main search at ss_cold ended on code 24 at
+   30.2 dB and P1dB read -37.8 dBm; with trap the same code gives 34.1 dB
+   and -42.3 dBm. The sweep also read each level only up to the QCK fall,
+   while the tail turns off 107 to 172 ps later and at ff_cold the output
+   pulse peaks 47 ps after the fall (35.2 dB at the maximum against 29.0 dB
+   at the fall, main at ff_cold). Every 60 GHz configuration now integrates
+   with trap at 0.5 ps, and p1db is read on the pulse maximum, up to the
+   tail's 10 % fall plus one carrier period. Trap at 0.33 ps moved the main
+   bench's gain by 0.26 dB and P1dB by 0.23 dB at ss_cold; at 0.25 ps the
+   main bench stopped with "timestep too small" at the output buffer's sink
+   npn just after the search ended, at tt and at ss_cold.

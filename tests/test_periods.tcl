@@ -127,3 +127,66 @@ test sample-peak-next-seed {a seed injected after the fall is not read as the sa
     }
     near [sample_peak $t $quiet $i $levels $starts 0 1e-9] 2.02e-3 0.03e-3
 } -result 1
+
+# The burst of period 0 moved to peak at 2.040 ns, 15 ps after QCK falls
+# and 5 ps before the tail passes 10 % of its on level, with a 20 ps sigma.
+proc late_burst {times} {
+    set pi [expr {acos(-1)}]
+    set result {}
+    foreach time $times {
+        set x [expr {($time - 2.040e-9) / 20e-12}]
+        set envelope [expr {1e-3 + 0.1 * exp(-0.5 * $x * $x)}]
+        lappend result [expr {2e-3 + $envelope * cos(2 * $pi * 60e9 * ($time - 2.040e-9))}]
+    }
+    return $result
+}
+
+test growth-stop-known {growth stops where the tail falls through 10 %, 45 ps into its fall} -body {
+    lassign [periods] t i v q
+    set starts [quench_starts $t $q]
+    set levels [tail_levels $t $i 1e-9 0 1]
+    near [growth_stop $t $i $levels $starts 0 1e-9] 2.045e-9 1e-12
+} -result 1
+
+test pulse-peak-late {a pulse that peaks after QCK falls reads its maximum} -body {
+    lassign [periods] t i v q
+    set starts [quench_starts $t $q]
+    set levels [tail_levels $t $i 1e-9 0 1]
+    set late [late_burst $t]
+    set pulse [pulse_peak $t $late $i $levels $starts 0 1e-9]
+    set sample [sample_peak $t $late $i $levels $starts 0 1e-9]
+    list [near $pulse 0.101 0.005] [expr {$sample < 0.085}]
+} -result {1 1}
+
+test pulse-peak-half {half the late pulse reads half} -body {
+    lassign [periods] t i v q
+    set starts [quench_starts $t $q]
+    set levels [tail_levels $t $i 1e-9 0 1]
+    set late [late_burst $t]
+    set half {}
+    foreach x $late { lappend half [expr {($x - 2e-3) / 2.0 + 2e-3}] }
+    near [expr {[pulse_peak $t $late $i $levels $starts 0 1e-9] / [pulse_peak $t $half $i $levels $starts 0 1e-9]}] 2.0 0.01
+} -result 1
+
+test pulse-peak-next-seed {a seed after the tail has turned off is not read} -body {
+    lassign [periods] t i v q
+    set starts [quench_starts $t $q]
+    set levels [tail_levels $t $i 1e-9 0 1]
+    set pi [expr {acos(-1)}]
+    set quiet {}
+    foreach time $t value $v {
+        set burst [expr {$time > 1.6e-9 && $time < 2.2e-9 ? ($value - 2e-3) / 50.0 : 0.0}]
+        set late [expr {$time > 2.1e-9 ? 5e-3 * sin(2 * $pi * 60e9 * $time) : 0.0}]
+        lappend quiet [expr {2e-3 + $burst + $late}]
+    }
+    near [pulse_peak $t $quiet $i $levels $starts 0 1e-9] 2.02e-3 0.03e-3
+} -result 1
+
+test growth-stop-stuck {a tail current that stays on fails} -body {
+    lassign [periods] t i v q
+    set starts [quench_starts $t $q]
+    set levels [tail_levels $t $i 1e-9 0 1]
+    set stuck {}
+    foreach time $t current $i { lappend stuck [expr {$time > 1.5e-9 ? 0.1 : $current}] }
+    growth_stop $t $stuck $levels $starts 0 1e-9
+} -returnCodes error -match glob -result {post: the tail current does not turn off in period 0}

@@ -77,6 +77,29 @@ proc growth_end {times itail levels starts index period} {
     error "post: no quench after the growth of period $index"
 }
 
+# Stop of growth of period index: where the tail current falls back through
+# 10 % of its on level. The tail turns off some tens of picoseconds after
+# QCK falls, and the envelope grows until then.
+proc growth_stop {times itail levels starts index period} {
+    lassign $levels low high
+    set t0 [growth_start $times $itail $levels $starts $index $period]
+    set level [expr {$low + 0.1 * ($high - $low)}]
+    set crossings [measure::level_crossings $times $itail $level $t0 [expr {$t0 + $period}] fall]
+    if {[llength $crossings] == 0} {
+        error "post: the tail current does not turn off in period $index"
+    }
+    return [lindex $crossings 0]
+}
+
+# Envelope maximum of the output pulse of period index, as a user sees it
+# at OUTP-OUTN: from its growth start to one carrier period past the stop
+# of its growth, so that a crest at the stop is read with its neighbours.
+proc pulse_peak {times vd itail levels starts index period} {
+    set t0 [growth_start $times $itail $levels $starts $index $period]
+    set t1 [expr {[growth_stop $times $itail $levels $starts $index $period] + 1.0 / 60e9}]
+    return [measure::envelope_peak $times $vd $t0 $t1]
+}
+
 # Envelope maximum of the sample grown in period index, from its growth
 # start to the end of its growth, so the seed that the next slot injects is
 # not read as this sample.

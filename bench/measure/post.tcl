@@ -109,13 +109,15 @@ proc main {} {
     figure step_error_db [measure::step_error {-56 -50 -44} \
         [list [dict get $peaks level-56] [dict get $peaks level-50] [dict get $peaks level-44]]]
 
-    # compression against the -50 dBm gain
+    # compression against the -50 dBm gain, on the whole output pulse
     set inputs {-50 -44 -40 -38 -36 -34 -32 -30 -28 -26 -24}
     set gains {}
     foreach level $inputs {
-        lappend gains [expr {[gain_of [dict get $peaks level$level]] - ($level + 50)}]
+        set index [::schedule::last_period $slots level$level]
+        set pulse [pulse_peak $times $vd $itail $levels $starts $index $period]
+        lappend gains [expr {[gain_of $pulse] - ($level + 50)}]
     }
-    lassign [measure::p1db $inputs $gains $gain] p1db bound
+    lassign [measure::p1db $inputs $gains [lindex $gains 0]] p1db bound
     figure p1db_dbm $p1db
     if {$bound eq "lower"} {
         puts "note: no 1 dB compression up to -24 dBm, so p1db_dbm is a lower bound"
