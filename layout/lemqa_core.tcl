@@ -196,8 +196,8 @@ proc draw_sro_pair {} {
     set gap 3.0
     set floor 17.0
     set x_cx 0.0
-    set cx_w 5.5
-    set cf_w 6.0
+    set cx_w 5.75
+    set cf_w 5.4
     set cd_w 14.1
     set x_cf [expr {$cx_w/2 + 0.6 + $gap + $cf_w/2 + 0.6}]
     set x_cd [expr {$x_cf + $cf_w/2 + 0.6 + $gap + $cd_w/2 + 0.6}]
@@ -650,7 +650,7 @@ proc draw_tail_dac {} {
         {sg13_hv_pmos  10    0.45  16  NG    VCC    PD}
         {sg13_hv_pmos  10    0.45  2   VP    VCC    PD}
         {sg13_hv_pmos  10    0.45  4   YB    VCC    YB}
-        {sg13_hv_pmos  10    0.45  24  NG    VCC    YB}
+        {sg13_hv_pmos  10    0.45  36  NG    VCC    YB}
         {sg13_hv_nmos  17    0.5   24  NG    VSS    NG}
         {sg13_hv_nmos  12    0.5   58  ND    VSS    NG}
         {sg13_hv_nmos  11.1  0.5   20  B4    VSS    NG}

@@ -20,14 +20,16 @@ XRBN  VB   BN   VSS rppd     w=0.5u l=3.85u
 * -----------------------------------------------------------------------------
 * Pair
 * -----------------------------------------------------------------------------
-* Feedback ratio Cf/(Cf+Cbe) near 0.5, not 0.78, so the tank swings 1.5 times
-* further before the bases compress. The 30 pH tank halves make up the loop gain.
-XCFP  TN   BP       cap_cmim w=6.0u  l=6.0u
-XCFN  TP   BN       cap_cmim w=6.0u  l=6.0u
+* Feedback ratio Cf/(Cf+Cbe) under 0.5, so the tank swings further before the
+* bases compress. At 6.0 um the calibrated receiver compressed 1 dB at -42 dBm
+* at ss_cold; 5.4 um costs about 9 dB of gain at code 31 at the slow corners.
+XCFP  TN   BP       cap_cmim w=5.4u  l=5.4u
+XCFN  TP   BN       cap_cmim w=5.4u  l=5.4u
 
-* tank capacitance; it holds the tank near 170 ohm a side, which bounds the
-* saturated swing at ff_cold and code 31
-XCX   TP   TN       cap_cmim w=5.5u  l=5.5u
+* tank capacitance, grown with the smaller Cf to hold the tank at 60 GHz; it
+* keeps the tank near 170 ohm a side, which bounds the saturated swing at
+* ff_cold and code 31
+XCX   TP   TN       cap_cmim w=5.75u l=5.75u
 
 * Two npn13G2 a side, not four. Four ran far below peak fT, and at ss_hot
 * the tail needed nearly four times the current of tt for 30 dB; with two at

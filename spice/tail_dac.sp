@@ -17,14 +17,15 @@ XMP1  NG   PD   VCC VCC sg13_hv_pmos w=160u l=0.45u ng=16 as=27.2e-12 ad=27.2e-1
 * At 85 C the slow HBTs need about 1.7 times the PTAT current for the same
 * gain, while tt and the cold corners need none. IREF across XRP gives a
 * PTAT level that meets an npn13G2 Vbe just above 27 C at tt, and the
-* excess over Vbe across XRE is mirrored six times into the reference diode.
+* excess over Vbe across XRE is mirrored nine times into the reference diode,
+* because the smaller feedback capacitors leave ss_hot near 26 dB at code 31.
 * The level rises with rppd at res_wcs, which adds to the boost at ss_hot.
 XMPR  VP   PD   VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 as=5.3p ad=3.8p ps=21.06u pd=20.76u
 XRP   VP   VSS  VSS rppd     w=0.5u l=15.5u
 XQB   YB   VP   EB  VSS npn13G2 Nx=1
 XRE   EB   VSS  VSS rppd     w=1u   l=4.2u
 XMPY  YB   YB   VCC VCC sg13_hv_pmos w=40u l=0.45u ng=4 as=8.86p ad=7.6p ps=43.82u pd=43.52u
-XMPB  NG   YB   VCC VCC sg13_hv_pmos w=240u l=0.45u ng=24 as=46.3p ad=45.6p ps=251.6u pd=251.3u
+XMPB  NG   YB   VCC VCC sg13_hv_pmos w=360u l=0.45u ng=36 as=69.5p ad=68.4p ps=377.4u pd=377u
 
 * reference diode at 800 uA; a 10/0.5 um unit carries about 17 uA at tt,
 * at a density that keeps the units saturated under the 0.2 V left at ss_hot
@@ -127,8 +128,8 @@ XMS0    ND   CODE0 B0   VSS  sg13_hv_nmos w=20u l=0.45u ng=2 as=5.3p ad=3.8p ps=
 * From the extraction of the drawn core at tt, rounded. Couplings of 5 fF and
 * more between signal nets are kept as couplings.
 XWND   ND    VSS   cparasitic c=167f
-XWNG   NG    VSS   cparasitic c=311f
-XWNDNG ND    NG    cparasitic c=63f
+XWNG   NG    VSS   cparasitic c=329f
+XWNDNG ND    NG    cparasitic c=64f
 XWNDNR ND    NR    cparasitic c=45f
 XWNDT  ND    TAIL  cparasitic c=45f
 XWNDB4 ND    B4    cparasitic c=34f
@@ -139,7 +140,7 @@ XWNGSB NG    SB    cparasitic c=28f
 XWNGB4 NG    B4    cparasitic c=18f
 XWNGB3 NG    B3    cparasitic c=11f
 XWNGB2 NG    B2    cparasitic c=6f
-XWNGYB NG    YB    cparasitic c=8f
+XWNGYB NG    YB    cparasitic c=12f
 XWNGPD NG    PD    cparasitic c=6f
 XWSB   SB    VSS   cparasitic c=57f
 XWSBB3 SB    B3    cparasitic c=24f
@@ -160,9 +161,9 @@ XWC4B  C4B   VSS   cparasitic c=30f
 XWC4DB C4D   C4B   cparasitic c=9f
 XWC4DN C4D   B4    cparasitic c=7f
 XWPD   PD    VSS   cparasitic c=79f
-XWYB   YB    VSS   cparasitic c=49f
+XWYB   YB    VSS   cparasitic c=60f
 XWVP   VP    VSS   cparasitic c=13f
-XWYBVP YB    VP    cparasitic c=30f
+XWYBVP YB    VP    cparasitic c=32f
 XWT    TAIL  VSS   cparasitic c=32f
 XWTGS  TAIL  GS    cparasitic c=9f
 XWNR   NR    VSS   cparasitic c=33f
