@@ -111,16 +111,18 @@ commit unless the table says so.
      - Block bench and result
    * - sro_pair
      - Two npn13G2 (Nx = 1) per side, each with a 10.6 ohm emitter
-       resistor drawn as two 32 um rppd halves in series; 6.0 x 6.0 um
-       cap_cmim feedback capacitors; bases at 0.865 VCC; a 5.5 um cap_cmim
-       across the tank, sized with the extracted wiring. Damper: one
+       resistor drawn as two 32 um rppd halves in series; 5.4 x 5.4 um
+       cap_cmim feedback capacitors, sized for P1dB at the calibrated gain;
+       bases at 0.865 VCC; a 5.75 um cap_cmim across the tank, sized with
+       the extracted wiring. Damper: one
        6/0.13 um sg13_lv nMOS coupled to TP and TN through two 0.3 pF
        cap_cmim, its channel held at 0.233 VCC through 10 kohm, its gate on
        DMP.
      - ``bench/blocks/core_tb.sp`` with bench-driven gates, rerun at the
-       four corners on this commit: quenched time constant 30 to 41 ps,
-       tail fall at code 31 57 to 65 ps, collector-emitter voltage at most
-       1.43 V. With four devices a side the current for 30 dB spread 5.4 to
+       four corners on commit a0e5a33: quenched time constant 31 to 42 ps,
+       tail fall at code 31 55 to 65 ps, collector-emitter voltage at most
+       1.43 V, P1dB at the code nearest 30 dB -35.8, -37.1, -34.4 and
+       -34.9 dBm at tt, ss_cold, ss_hot and ff_cold. With four devices a side the current for 30 dB spread 5.4 to
        1 over the corners, because the devices ran far below peak fT; two
        bring it to 4.3 to 1.
    * - injection_balun
@@ -128,8 +130,8 @@ commit unless the table says so.
        RFIN, and a common-emitter npn13G2 into TP (1.4 mA, emitter resistor
        bypassed by 0.4 pF), under equal 16 um sg13_lv common gates with
        their gates at VCC, biased from one 0.2 mA replica: 12.4 mS at 60 GHz.
-     - Same bench on this commit: seed 4.3 dB at tt, 3.7 dB at ss_cold,
-       0.0 dB at ss_hot and 3.6 dB at ff_cold; the extracted wiring costs
+     - Same bench on commit a0e5a33: seed 5.5 dB at tt, 4.0 dB at ss_cold,
+       0.2 dB at ss_hot and 4.0 dB at ff_cold; the extracted wiring costs
        about 4 dB against the first estimates. S11 -10.7 dB and reverse
        isolation 67.1 dB at tt (devices bench, before the wire loads of the
        extraction).
@@ -137,8 +139,8 @@ commit unless the table says so.
      - IREF (100 uA PTAT) mirrored eight times into a 408/0.5 um sg13_hv
        reference diode, plus a hot boost: IREF across an rppd gives a PTAT
        level that meets an npn13G2 Vbe near 40 C at tt, and the excess over
-       Vbe is mirrored six times into the diode, about 1.7 times more
-       current at ss_hot and none at tt or the cold corners. Units are
+       Vbe is mirrored nine times into the diode, for more current at
+       ss_hot and none at tt or the cold corners. Units are
        10/0.5 um (about 17.9 uA at tt), each a separate instance. A base of
        70 units, bits 0 to 3 of 1, 2, 4 and 8 units, and bit 4 a 44-unit
        segment that also turns on a source switch (XMSB) under a second unit
@@ -148,12 +150,13 @@ commit unless the table says so.
        charge of its edge. The 320 um steering pair has 35 ohm gate
        resistors and dumps into a replica of the pair's emitter node (two
        npn13G2 Nx = 2).
-     - Core bench on this commit: code 0 gives 26.4, 19.5, 14.2 and
-       23.0 dB and code 31 53.0, 37.6, 37.4 and 56.2 dB at tt, ss_cold,
-       ss_hot and ff_cold; the code nearest 30 dB is 3, 19, 18 and 3, with
-       a step of 0.73 to 2.86 dB there. The step from code 15 to 16 settles
-       in 1.63 to 2.21 ns, slower than the 1.45 to 1.68 ns with the first
-       estimates, because ND and NG carry 440 to 460 fF of wiring.
+     - Core bench on commit a0e5a33: code 0 gives 28.1, 16.7, 12.4 and
+       14.5 dB and code 31 52.5, 31.1, 33.4 and 56.0 dB at tt, ss_cold,
+       ss_hot and ff_cold; the code nearest 30 dB is 2, 29, 22 and 5, with
+       a step of 0.47 to 1.91 dB there. The step from code 15 to 16 settles
+       in 1.95 to 2.21 ns at tt, ss_cold and ff_cold, slower than the 1.45
+       to 1.68 ns with the first estimates, because ND and NG carry 440 to
+       480 fF of wiring.
    * - tank
      - 30.3 pH per half with 0.7615 ohm in series, Q = 15 at 60 GHz.
      - Resonance 57 to 64 GHz over the corners with the pair's capacitance.
@@ -164,14 +167,15 @@ commit unless the table says so.
        pull-down is a 200 um thick-oxide cascode with its gate at VCC over a
        48 um thin-oxide nMOS that turns off at the growth start and a 64 um
        one that follows it through 1.6 kohm and 64 um2 of cap_cmim from the
-       other gate. SMPB is sensed from SWG, SMP is its inverse, QCK comes
+       other gate. SMPB is sensed from SWG through a 3.3-square rppd, SMP is
+       its inverse, QCK comes
        from SMP's driver through a 0.5-square rppd, STB is SMP inverted, DMP
        the NOR of the early on-phase and SMP. 30 MOS.
-     - ``bench/blocks/quench_tb.sp``, rerun at the four corners with the
-       DAC's extracted wiring on this commit: tail duty 44.1 to 50.8 %, tail
-       fall 70 to 114 ps, SMP from 17 ps before to 27 ps after the tail's
-       50 % fall, toggles at 2 GHz at tt and ff_cold only, 3.45 mA from VCC
-       and 2.28 mA from VDD at tt.
+     - ``bench/blocks/quench_tb.sp``, rerun at the four corners on commit
+       a0e5a33: tail duty 43.8 to 50.5 %, tail fall 70 to 113 ps, SMP 8 to
+       54 ps after the tail's 50 % fall, DMP up 8 ps before to 60 ps after
+       it, toggles at 2 GHz at tt and ff_cold only, 3.44 mA from VCC and
+       2.31 mA from VDD at tt.
    * - output_buffer
      - npn13G2 (Nx = 2) followers with about 120 ohm base resistors; each
        sink is an npn13G2 (Nx = 1) whose base is driven from the opposite
@@ -315,21 +319,21 @@ pair's left with its collector lines at the heights of the pair's buses.
    * - DRC, the kit's KLayout deck
      - no violation
    * - LVS, Magic and netgen
-     - 97 devices and 14 ports match
+     - 100 devices and 14 ports match
    * - Extraction
-     - 2.3 pF of wiring capacitance (pex, wiring_fF 2311); 24 and 26 fF on
+     - 2.3 pF of wiring capacitance (pex, wiring_fF 2346); 24 and 26 fF on
        TP and TN, 14 fF on each base, 115 fF on TAIL
    * - core_residue (extracted, code 31, -50 dBm)
-     - 56.8, 43.6, 45.1 and 58.4 dB at tt, ss_cold, ss_hot and ff_cold
-       against 30 dB: met, and the configuration signs off (SIGNOFF PASS in
-       the clean-clone CI of commit 7e7f49b)
+     - 55.5, 38.3, 41.6 and 57.6 dB at tt, ss_cold, ss_hot and ff_cold
+       against 30 dB: met, and the configuration signs off (SIGNOFF PASS,
+       ``signoff run signoff/lemqa_core.toml`` on commit a0e5a33)
    * - Planted fault: one pair unit drawn on the wrong side
      - caught by LVS
 
 The tank and feedback capacitors are sized for the extracted wiring
-(failures 9.10). The table below gives the trim range on the extraction,
-from ``signoff sim bench/blocks/drawn.toml core_trim`` on the circuits of
-commit f3c6f58 (code 0, 16 and 31
+(failures 9.10) and for compression (failures 10.17). The table below
+gives the trim range on the extraction, from ``signoff sim
+bench/blocks/drawn.toml core_trim`` on commit a0e5a33 (code 0, 16 and 31
 at -50 dBm, the output peak over the 1 mV source, and the carrier frequency
 late in the growth at code 31), beside the schematic with the extraction's
 wire loads (``bench/blocks/core.toml``, same deck).
@@ -344,34 +348,37 @@ wire loads (``bench/blocks/core.toml``, same deck).
      - Frequency at code 31 (GHz)
      - Schematic, codes 0 / 16 / 31 (dB)
    * - tt
-     - 29.9
-     - 47.7
-     - 53.2
-     - 60.3
-     - 26.7 / 47.4 / 53.0
+     - 30.2
+     - 45.6
+     - 52.6
+     - 60.1
+     - 28.3 / 45.4 / 52.5
    * - ss_cold
-     - 20.8
-     - 29.5
-     - 39.3
-     - 59.3
-     - 20.0 / 27.9 / 37.7
+     - 18.9
+     - 25.3
+     - 34.1
+     - 59.1
+     - 17.4 / 22.4 / 31.2
    * - ss_hot
-     - 18.1
-     - 30.7
-     - 39.6
-     - 58.4
-     - 15.0 / 28.5 / 37.5
+     - 15.9
+     - 29.0
+     - 36.2
+     - 58.2
+     - 13.4 / 26.6 / 33.4
    * - ff_cold
-     - 27.2
-     - 54.4
-     - 56.3
-     - 63.1
-     - 23.6 / 54.4 / 56.2
+     - 25.7
+     - 53.5
+     - 56.0
+     - 62.7
+     - 16.0 / 53.6 / 55.9
 
-30 dB lies inside the trim range at the four sign-off corners on the
-extraction. At fast transistors and 85 C code 0 already gives 48.0 dB, so the
-gain cannot be calibrated there (crossed-corners in signoff/pending). The
-schematic reads 0.1 to 3.6 dB lower, so a search on the schematic can end
+30 dB lies inside the trim range of this bench at ss_cold, ss_hot and
+ff_cold on the extraction; at tt code 0 gives 30.2 dB, where the receiver's
+own quench drive gives 22.7 dB at code 0 (openloop, schematic). At fast
+transistors and 85 C code 0 already gave 48.0 dB on the circuits before
+commit a0e5a33, so the gain could not be calibrated there (crossed-corners
+in signoff/pending). The
+schematic reads 0.1 to 9.7 dB lower, so a search on the schematic can end
 on a higher code than one on the extraction would.
 Magic extracts every gate finger as a transistor (failures 9.8), which makes
 a receiver bench on the extraction about five times slower, so the receiver

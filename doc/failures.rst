@@ -652,3 +652,36 @@ still failing and are listed in signoff/pending where a figure shows them.
    bench's gain by 0.26 dB and P1dB by 0.23 dB at ss_cold; at 0.25 ps the
    main bench stopped with "timestep too small" at the output buffer's sink
    npn just after the search ended, at tt and at ss_cold.
+
+10.17 Pair compression at the calibrated gain
+   With trap integration the calibrated receiver compressed 1 dB at -39.4,
+   -42.3, -38.8 and -40.4 dBm at tt, ss_cold, ss_hot and ff_cold (main),
+   in the pair: the output already lost 0.6 dB at -44 dBm at ss_cold, and
+   the search landed 2.6 dB over its target there. The attempts, each with
+   the tank capacitor retuned to hold 60 GHz:
+
+   - Feedback capacitors 5.5, 5.0, 4.7, 4.5 and 4.0 um (core bench, tt):
+     P1dB at the code nearest 30 dB rose from -37.0 to -35.9, -35.1,
+     -34.4, -33.3 and -33.2 dBm, but code 31 at ss_hot fell to 32.3,
+     22.6, 17.1 and 13.5 dB at 5.5 to 4.5 um (core_trim).
+   - Emitter resistors doubled (core bench, tt): -35.6 dBm at 29.0 dB, about
+     0.4 dB better at equal gain, against 1.1 dB for 5.5 um feedback
+     capacitors, for a similar loss at code 31 (52.3 and 52.6 dB against
+     53.2 dB). Tripled, the code nearest 30 dB gave only 23.8 dB.
+   - Tank halves of 40 to 50 pH at Q 15 with 3.5 to 5.0 um feedback
+     capacitors (core_trim): code 0 at tt gave 30.6 to 44.8 dB, above the
+     window, while code 31 at ss_hot ranged from 14.1 to 52.8 dB, so the
+     DAC cannot span the corners.
+   - Feedback capacitors 5.5 um in the receiver (main): -37.9, -38.5,
+     -31.8 and -42.2 dBm, with ss_cold and ss_hot on code 31 (30.8 and
+     26.6 dB). At ff_cold the search ended on code 8 with 30.2 dB at the
+     QCK fall and 37.3 dB at the output maximum, because SMP falls 40 to
+     50 ps before it.
+   - Feedback capacitors 5.4 um with the hot boost raised by half and SMP
+     sensed through a 3.3 um rppd, about 25 ps later (main): -37.6, -36.6,
+     -31.5 and -38.9 dBm, adopted. A 4 or 5 um sense resistor would move
+     SMP further, but then DMP no longer rose within the period at ss_cold
+     (quench bench).
+
+   P1dB stays unmet at ff_cold, where the search still samples about
+   30 ps before the output maximum (p1db in signoff/pending).

@@ -78,10 +78,11 @@ XCDB   SWG   db          cap_cmim w=8u l=8u
 * SMPB is sensed from SWG itself, so SMP falls once the tail switch's gate is
 * down and follows the tail's fall at every corner. QCK is the same signal as
 * SMP and is taken from its driver through a short resistor.
-* XRHS and the sense gate delay SMP by about 25 ps, because at ff_cold the
-* output keeps growing after the tail's mid-fall and the search would
-* calibrate on an early sample. At 4 um DMP no longer rose at ss_cold.
-XRHS   SWG   hs    VSS rppd w=1u l=3.3u
+* XRHS and the sense gate delay SMP by about 30 ps, because at ff_cold the
+* output keeps growing after the tail's mid-fall and a search on an earlier
+* sample calibrates the output pulse 3 dB high. The delay leaves DMP only a
+* glitch at ss_cold, where SMP now falls after the early on-phase begins.
+XRHS   SWG   hs    VSS rppd w=1u l=4u
 XNSN   SMPB  hs    VSS   VSS   sg13_hv_nmos  w=24u  l=0.45u ng=3  as=6.08p ad=6.08p ps=33.52u pd=33.52u ; thick oxide, its gate sees VCC
 XPSN   SMPB  b3    VDD   VDD   sg13_lv_pmos  w=8u   l=0.13u ng=2  as=2.72p ad=1.36p ps=17.36u pd=8.68u ; loses to XNSN while SWG is high
 XNSP   SMP   SMPB  VSS   VSS   sg13_lv_nmos  w=6u   l=0.13u ng=3  as=1.36p ad=1.36p ps=9.36u  pd=9.36u

@@ -134,7 +134,9 @@ slave hold when QCK next falls, so every slot starts at the beginning of a
 quench at every corner. The measurements read the carrier envelope (half the
 swing between turning points with the local offset removed), count each
 period from the growth start where the tail current passes 10 % of its on
-level, and read a sample up to the next fall of QCK.
+level, and read a sample up to the next fall of QCK. P1dB is read on the
+whole output pulse, up to one carrier period after the tail current falls
+back through 10 %, because the envelope keeps growing until the tail is off.
 
 | bench | simulated time | what it runs |
 |---|---|---|
@@ -145,7 +147,9 @@ level, and read a sample up to the next fall of QCK.
 
 ## Run times
 
-The benches run single-threaded at a 0.5 ps maximum step. The times below
+The benches run single-threaded with trap integration at a 0.5 ps maximum
+step. Gear at that step damped the oscillator by up to 4 dB at the slow
+corners (failures 10.16). The times below
 are the elapsed times of each run in the clean-clone `.ci/run` of commit
 7e7f49b, which has the circuits and benches of this one, with up to eight
 runs in parallel on the eight cores of this machine, so they are close to
