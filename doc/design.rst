@@ -154,9 +154,8 @@ commit unless the table says so.
        14.5 dB and code 31 52.5, 31.1, 33.4 and 56.0 dB at tt, ss_cold,
        ss_hot and ff_cold; the code nearest 30 dB is 2, 29, 22 and 5, with
        a step of 0.47 to 1.91 dB there. The step from code 15 to 16 settles
-       in 1.95 to 2.21 ns at tt, ss_cold and ff_cold, slower than the 1.45
-       to 1.68 ns with the first estimates, because ND and NG carry 440 to
-       480 fF of wiring.
+       in 1.68 to 2.20 ns, slower than the 1.45 to 1.68 ns with the first
+       estimates, because ND and NG carry 440 to 480 fF of wiring.
    * - tank
      - 30.3 pH per half with 0.7615 ohm in series, Q = 15 at 60 GHz.
      - Resonance 57 to 64 GHz over the corners with the pair's capacitance.
@@ -167,15 +166,16 @@ commit unless the table says so.
        pull-down is a 200 um thick-oxide cascode with its gate at VCC over a
        48 um thin-oxide nMOS that turns off at the growth start and a 64 um
        one that follows it through 1.6 kohm and 64 um2 of cap_cmim from the
-       other gate. SMPB is sensed from SWG through a 3.3-square rppd, SMP is
+       other gate. SMPB is sensed from SWG through a 4-square rppd, SMP is
        its inverse, QCK comes
        from SMP's driver through a 0.5-square rppd, STB is SMP inverted, DMP
        the NOR of the early on-phase and SMP. 30 MOS.
      - ``bench/blocks/quench_tb.sp``, rerun at the four corners on commit
-       a0e5a33: tail duty 43.8 to 50.5 %, tail fall 70 to 113 ps, SMP 8 to
-       54 ps after the tail's 50 % fall, DMP up 8 ps before to 60 ps after
-       it, toggles at 2 GHz at tt and ff_cold only, 3.44 mA from VCC and
-       2.31 mA from VDD at tt.
+       11ac6e4: tail duty 43.8 to 50.5 %, tail fall 70 to 112 ps, SMP 14 to
+       61 ps after the tail's 50 % fall, DMP up 2 ps before to 53 ps after
+       the fall at tt, ss_hot and ff_cold but only a 0.5 V glitch at
+       ss_cold, toggles at 2 GHz at tt and ff_cold only, 3.44 mA from VCC
+       and 2.32 mA from VDD at tt.
    * - output_buffer
      - npn13G2 (Nx = 2) followers with about 120 ohm base resistors; each
        sink is an npn13G2 (Nx = 1) whose base is driven from the opposite
@@ -217,15 +217,18 @@ corner, and the measurements count each period from that QCK fall. A sample
 is read from its growth start (the tail current at 10 % of its on level) to
 the next QCK fall, where the detector's sample switch opens.
 
-SMP is sensed from SWG and falls from 17 ps before to 27 ps after the tail
-current's 50 % fall over the corners (quench bench), and 20.7 to 51.6 ps
-from the envelope maximum in the receiver (main, strobe_skew_ps, which is
-printed without its sign). As read off the main runs' waveforms in the
-phase periods (schematic, clean-clone CI of commit 7e7f49b), it falls
-after the maximum at ss_cold and ss_hot, before it at ff_cold, and on
-either side of it at tt. The held reading falls about
-1.2 dB per 20 ps after the maximum (failures 7.12 and 10.8), and the
--40 dBm output lands between 0.39 dB under and 1.09 dB over its target
+SMP is sensed from SWG through a 4-square rppd and falls 14 to 61 ps after
+the tail current's 50 % fall over the corners (quench bench), and 28.5 to
+55.9 ps from the envelope maximum in the receiver (main, strobe_skew_ps,
+which is printed without its sign). As read off the main runs' waveforms
+at -50 dBm (schematic, ``signoff sim`` on commit 11ac6e4), it falls 30, 46
+and 35 ps after the maximum at tt, ss_cold and ss_hot and 26 ps before it
+at ff_cold, where the envelope grows 1.9 dB more after the sample. The
+later sensing lets the search at ff_cold calibrate nearer the output
+maximum, at the price of a damper pulse that is only a glitch at ss_cold
+(failures 10.17). The held reading falls about 1.2 dB per 20 ps after the
+maximum (failures 7.12 and 10.8), and the -40 dBm output lands between
+3.37 dB under and 1.23 dB over its target
 (cal_error_db, main). The steering drive puts the quench 60 to 150 ps
 later against the quench clock than the first one did (at tt the tail
 turns on 535 ps and off 477 ps after the clock edges, quench bench). STB
@@ -375,9 +378,9 @@ wire loads (``bench/blocks/core.toml``, same deck).
 30 dB lies inside the trim range of this bench at ss_cold, ss_hot and
 ff_cold on the extraction; at tt code 0 gives 30.2 dB, where the receiver's
 own quench drive gives 22.7 dB at code 0 (openloop, schematic). At fast
-transistors and 85 C code 0 already gave 48.0 dB on the circuits before
-commit a0e5a33, so the gain could not be calibrated there (crossed-corners
-in signoff/pending). The
+transistors and 85 C code 0 already gives 50.3 dB (core bench at
+ff_hot_low, section 7), so the gain cannot be calibrated there
+(crossed-corners in signoff/pending). The
 schematic reads 0.1 to 9.7 dB lower, so a search on the schematic can end
 on a higher code than one on the extraction would.
 Magic extracts every gate finger as a transistor (failures 9.8), which makes
@@ -400,8 +403,9 @@ hot at 1.42 V (ff_hot_low), the MOS slow against fast passives and HBTs and
 the reverse (ss_mos_fast_rc, ff_mos_slow_rc, ss_mos_fast_hbt,
 ff_mos_slow_hbt), and the two skewed MOS corners (sf, fs). These runs are
 not part of the sign-off; their results are in the table below, all from
-the schematic. The proof, core and quench columns were run on the circuits
-of commit 7e7f49b, with the extraction's wire loads. The output column
+the schematic. The proof columns were run on the circuits of commit
+7e7f49b, with gear integration; the core and quench columns on commit
+11ac6e4, with trap integration, both with the extraction's wire loads. The output column
 comes from the output bench's runs during its design; that bench holds
 none of the blocks that changed since.
 
@@ -431,10 +435,10 @@ correctly at ss_mos_fast_rc and ss_mos_fast_hbt.
      - 5.6 dB
      - 54.0 dB
      - 44.8
-     - 24.7 dB
-     - 45.2 dB
-     - code 15, 28.7 dB; code 16 35.0 dB
-     - 45.4
+     - 21.3 dB
+     - 39.5 dB
+     - code 17, 29.9 dB
+     - 45.1
      - 95
      - no
      - 0.31
@@ -443,10 +447,10 @@ correctly at ss_mos_fast_rc and ss_mos_fast_hbt.
      - 0.5 dB
      - 77.8 dB
      - 43.4
-     - 48.0 dB
-     - 56.0 dB
+     - 50.3 dB
+     - 56.3 dB
      - no (code 0 above 34 dB)
-     - 43.3
+     - 43.0
      - 101
      - yes
      - 0.25
@@ -455,11 +459,11 @@ correctly at ss_mos_fast_rc and ss_mos_fast_hbt.
      - -2.7 dB
      - 89.2 dB
      - 37.4
-     - 4.8 dB
-     - 27.8 dB
-     - code 31, 27.8 dB (the top code)
-     - 36.0
-     - 173
+     - 5.9 dB
+     - 25.3 dB
+     - code 31, 25.3 dB (the top code)
+     - 35.8
+     - 174
      - no
      - 0.96
    * - ff_mos_slow_rc
@@ -467,11 +471,11 @@ correctly at ss_mos_fast_rc and ss_mos_fast_hbt.
      - 10.1 dB
      - 60.8 dB
      - 43.7
-     - 47.4 dB
-     - 55.7 dB
+     - 45.5 dB
+     - 55.5 dB
      - no (code 0 above 34 dB)
-     - 48.4
-     - 69
+     - 48.2
+     - 68
      - no
      - 0.05
    * - ss_mos_fast_hbt
@@ -479,11 +483,11 @@ correctly at ss_mos_fast_rc and ss_mos_fast_hbt.
      - 5.0 dB
      - 56.4 dB
      - 40.9
-     - 51.9 dB
-     - 56.0 dB
+     - 52.8 dB
+     - 56.4 dB
      - no (code 0 above 34 dB)
-     - 41.0
-     - 148
+     - 44.5
+     - 128
      - no
      - 0.32
    * - ff_mos_slow_hbt
@@ -491,10 +495,10 @@ correctly at ss_mos_fast_rc and ss_mos_fast_hbt.
      - 1.3 dB
      - 84.9 dB
      - 42.4
-     - 12.6 dB
-     - 45.3 dB
-     - code 19, 30.7 dB
-     - 48.4
+     - 12.7 dB
+     - 40.4 dB
+     - code 21, 29.8 dB
+     - 48.2
      - 67
      - yes
      - 0.23
@@ -503,10 +507,10 @@ correctly at ss_mos_fast_rc and ss_mos_fast_hbt.
      - 3.8 dB
      - 61.5 dB
      - 44.5
-     - 26.8 dB
-     - 52.9 dB
-     - code 2, 29.7 dB
-     - 44.8
+     - 28.3 dB
+     - 52.4 dB
+     - code 1, 29.6 dB
+     - 44.5
      - 100
      - yes
      - 0.30
@@ -515,10 +519,10 @@ correctly at ss_mos_fast_rc and ss_mos_fast_hbt.
      - 4.0 dB
      - 70.2 dB
      - 42.4
-     - 26.2 dB
-     - 53.1 dB
-     - code 3, 30.2 dB
-     - 43.0
+     - 28.0 dB
+     - 52.7 dB
+     - code 2, 30.3 dB
+     - 42.8
      - 103
      - yes
      - 0.30
@@ -526,12 +530,12 @@ correctly at ss_mos_fast_rc and ss_mos_fast_hbt.
 Where the HBT, capacitor and resistor corners do not move with the MOS and
 the temperature, the base current and the hot boost no longer centre the
 trim range. Three of the eight corners cannot be calibrated, because
-code 0 already gives 47.4 to 51.9 dB; at ss_mos_fast_rc only the top code
-reaches the window, and at ss_cold_high 30 dB falls in the gap between
-codes 15 and 16 (failures 10.9). The steering drive and the output buffer
-keep working at every crossed corner, with the same misses as at the
-locked ones (duty, fall, 2 GHz at the slow MOS corners and at
-ff_mos_slow_rc, compression at the slow ones). These results are on
+code 0 already gives 45.5 to 52.8 dB, and at ss_mos_fast_rc even the top
+code gives only 25.3 dB, under the window (failures 10.9). The steering
+drive, the damper gate and the output buffer keep working at every crossed
+corner, with the same misses as at the locked ones (duty, fall, 2 GHz at
+ss_cold_high, the slow MOS corners and ff_mos_slow_rc, compression at the
+slow ones). These results are on
 ``crossed-corners`` in ``signoff/pending``.
 
 
@@ -557,4 +561,6 @@ deliberate test bug.
      - a dropped digit in the width of the DAC's base segment (69.6 um
        instead of 696 um), 7 units instead of 70
      - ``function_typical`` in ``signoff/lemqa.toml``: the proof bench's
-       regeneration at code 16 falls from 39.6 to 10.6 dB at tt
+       regeneration at code 16 falls from 36.1 to 12.8 dB at tt
+       (``signoff sim`` of the proof bench on commit 11ac6e4 and on a copy
+       with the patch applied)

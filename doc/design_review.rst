@@ -120,8 +120,8 @@ with the state of the design that answers them.
      - gain over the band
      - Holds. At code 8 and tt the gain at -50 dBm was 31.8 dB at 60 GHz,
        21.4 dB at 57 GHz and 15.8 dB at 64 GHz before the core was sized for
-       its extraction. On the present circuits the same bench reads 8.4,
-       5.2 and 8.8 dB, below the 18.9 dB that openloop gives at code 0, so
+       its extraction. On commit 11ac6e4 the same bench reads 9.5, 5.6
+       and 8.8 dB, below the 22.8 dB that openloop gives at code 0, so
        the bench itself is suspect (failures 9.11). Open: gain and phase are to
        be measured at 57, 60 and 64 GHz under the same limits, and a switched
        cap_cmim tuning bank is to be added to the tank. Listed in
@@ -397,16 +397,15 @@ none was run. Figures are from the schematic unless the extraction is named.
        and the VDD trip point, not the end of growth.
      - risk, gain
      - Open (sample-window).
-     - quench bench: SMP from 17 ps before to 27 ps after the tail's 50 %
-       fall; main: strobe_skew_ps 20.7 to 51.6 ps, and cal_error_db -0.39
-       to 1.09 dB
+     - quench bench: SMP 14 to 61 ps after the tail's 50 % fall; main:
+       strobe_skew_ps 28.5 to 55.9 ps, and cal_error_db -3.37 to 1.23 dB
    * - R29
      - The search leaves the gain one step or less under 30 dB, and with a
        2.25 dB step, the detector's bias and 3 sigma of its offset the
        calibrated gain can reach 25.8 dB.
      - risk, gain
      - Open; the reference is not moved by half a step.
-     - main: gain 30.2 to 31.5 dB over the corners and 26.4 to 32.4 dB
+     - main: gain 26.8 to 31.8 dB over the corners and 27.7 to 32.4 dB
        over the eight samples at tt (schematic with the extracted wiring)
    * - R30
      - The npn sinks of the output buffer saturate at the slow corners, so
@@ -415,7 +414,7 @@ none was run. Figures are from the schematic unless the extraction is named.
      - P1dB met on the schematic at every corner; the buffer itself still
        compresses (output-buffer).
      - output bench: 1.06 and 1.12 dB of compression at 250 mV at ss_cold
-       and ss_hot; main: P1dB -37.8 to -33.9 dBm
+       and ss_hot; main: P1dB -37.8 to -31.5 dBm
    * - R31
      - DEC settles 0.82 to 1.00 ns after QCK rises, later than the 0.83 ns
        that the logic timing check assumes.
@@ -435,13 +434,13 @@ none was run. Figures are from the schematic unless the extraction is named.
        first decision comes 1.5 ns after the step.
      - check, settle
      - Not run for 16 to 8 and 16 to 24.
-     - core bench: 15 to 16 settles in 1.63 to 2.21 ns
+     - core bench: 15 to 16 settles in 1.68 to 2.20 ns
    * - R34
      - At ss_hot code 31 puts about 1.5 mA through each device, past the
        peak of fT, so the upper codes buy little gain.
      - check, gain
-     - Open (trim-range). Code 31 gives 37.4 dB at ss_hot in the core
-       bench but 31.9 dB in the receiver, where the search ends on code 31;
+     - Open (trim-range). Code 31 gives 33.4 dB at ss_hot in the core
+       bench but 27.2 dB in the receiver, where the search ends on code 31;
        the steps near code 31 were not read.
      - core bench and openloop at ss_hot (code 31); main at ss_hot
    * - R35
@@ -460,3 +459,10 @@ none was run. Figures are from the schematic unless the extraction is named.
      - check, gain
      - Documents now say four sign-off corners and that ff_cold reads low.
      - crossed core bench at ff_hot_low; main at ff_cold
+   * - R37
+     - Gear at 0.5 ps read slow corners up to 4 dB low; P1dB stopped at
+       the QCK fall.
+     - check, P1dB
+     - Trap; P1dB on the pulse maximum; smaller Cf, later SMP (failures
+       10.16, 10.17).
+     - main, four corners; openloop at 0.25 ps

@@ -541,7 +541,8 @@ still failing and are listed in signoff/pending where a figure shows them.
    code 0. A working copy of the bench that read the seventeenth period
    instead of the ninth gave the same figures, so it is not a slow start of
    the DAC, whose own start-up bench (core_startup in bench/blocks/core.toml)
-   settles in 8.1 ns at tt. The cause was not traced.
+   settles in 8.1 ns at tt. On commit 11ac6e4 it reads 9.5, 5.6 and
+   8.8 dB, against 22.8 dB at code 0 in openloop. The cause was not traced.
    Open (band-edges).
 
 10.10 Main run twice as long
@@ -679,9 +680,17 @@ still failing and are listed in signoff/pending where a figure shows them.
      50 ps before it.
    - Feedback capacitors 5.4 um with the hot boost raised by half and SMP
      sensed through a 3.3 um rppd, about 25 ps later (main): -37.6, -36.6,
-     -31.5 and -38.9 dBm, adopted. A 4 or 5 um sense resistor would move
-     SMP further, but then DMP no longer rose within the period at ss_cold
-     (quench bench).
+     -31.5 and -38.9 dBm. At ff_cold the search still sampled about 30 ps
+     before the output maximum and calibrated the pulse at 33.0 dB.
+   - The same with a 4 um sense resistor, adopted (main): -37.70, -36.60,
+     -31.48 and -37.77 dBm at 31.8, 28.6, 26.8 and 29.9 dB. DMP then rises
+     only to about 0.5 V at ss_cold, because SMP falls after the early
+     on-phase has begun there (quench bench); the receiver's residue at
+     ss_cold stays at 58.4 dB. With 5 um DMP did not rise through half of VDD
+     at ss_cold either.
 
-   P1dB stays unmet at ff_cold, where the search still samples about
-   30 ps before the output maximum (p1db in signoff/pending).
+   The margins are small: 0.30 dB at tt and 0.23 dB at ff_cold, about the
+   integration error of failures 10.16, and ss_hot sits 0.8 dB above the
+   bottom of the gain window at code 31. One of the eight mismatch samples
+   at tt reads -38.06 dBm (main, samples at tt); the p1db row is not run
+   with mismatch.

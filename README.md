@@ -7,9 +7,11 @@ clock with each chirp slice as its starting condition, grows for one on-phase
 and is quenched while still linear, so its output pulse keeps the amplitude and
 phase of the input. At power-up a binary search on the 5-bit tail DAC sets the
 regenerative gain to 30 dB against an external reference. The core is
-drawn, and on its extraction 30 dB lies inside the trim range at the four
-sign-off corners. At fast transistors and 85 C code 0 already gives 48.0 dB,
-so the gain cannot be calibrated there (crossed-corners in signoff/pending).
+drawn, and on its extraction the core bench's trim range holds 30 dB at
+ss_cold, ss_hot and ff_cold and starts at 30.2 dB at tt, where the
+receiver's own quench drive gives 22.7 dB at code 0. At fast transistors and
+85 C code 0 already gives 50.3 dB, so the gain cannot be calibrated there
+(crossed-corners in signoff/pending).
 
 ```
  RFIN --> injection balun --> tank (L, Q 15) --> output buffer --> OUTP/OUTN
@@ -30,21 +32,19 @@ The design is described in `doc/design.rst`, the review of its plan in
 
 ## Results
 
-The table gives the figures of `signoff run` in a clean clone through
-`.ci/run` of commit 7e7f49b, which has the circuits and benches of this
-one. The receiver's figures are from the schematic, at the corner named,
-with the bench that printed it. The pair, the balun and the DAC carry the
-wire loads of the drawn core's extraction, couplings included, but the
-receiver benches do not simulate the extraction itself (section 6 of the
-design note). The specification's gain row names the extracted core; here
-it is met on the schematic with the extracted wiring, and the run on the
-extraction itself stays open (`layout` in `signoff/pending`). The
-drawn core's residue row runs on its extraction, and its configuration,
-`signoff/lemqa_core.toml`, ends with SIGNOFF PASS. The receiver's run ended
-with SIGNOFF FAIL only because the pending list still held the gain and
-p1db rows, which that run found met; they are no longer on it. Rows that
-are not met, and parts that are not built, are listed in
-`signoff/pending`.
+The table gives the figures of `signoff sim` runs of commit 11ac6e4, whose
+circuits and benches this commit has, one run a bench and corner with trap
+integration at a 0.5 ps step. The receiver's figures are from the
+schematic, at the corner named, with the bench that printed it. The pair,
+the balun and the DAC carry the wire loads of the drawn core's extraction,
+couplings included, but the receiver benches do not simulate the
+extraction itself (section 6 of the design note). The specification's gain
+row names the extracted core; here it is met on the schematic with the
+extracted wiring, and the run on the extraction itself stays open
+(`layout` in `signoff/pending`). The drawn core's residue row runs on its
+extraction, and its configuration, `signoff/lemqa_core.toml`, ended with
+SIGNOFF PASS on commit 11ac6e4's core. Rows that are not met, and parts
+that are not built, are listed in `signoff/pending`.
 
 Every receiver bench holds VREF at 0.6 V, which with a -40 dBm tone at RFIN
 during the search sets the 100 mV target at OUTP-OUTN, and loads OUTP and
@@ -54,42 +54,44 @@ new reset repeats the search.
 
 | row | figure | bench | tt | ss_cold | ss_hot | ff_cold | limit | state |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | regeneration_db | proof | 39.6 dB | | | | >= 15 dB at tt | met |
-| function | step_error_db | main | 0.18 dB | 0.16 dB | 0.10 dB | 0.12 dB | <= 1 dB | met on the schematic |
-| gain | gain_db | main | 31.5 dB | 30.2 dB | 31.4 dB | 31.4 dB | 26 to 34 dB | met on the schematic with the extracted wiring; not run on the extraction (layout) |
-| gain_mismatch | gain_db | main, 8 samples at tt | 26.4 to 32.4 dB | | | | 26 to 34 dB | met |
-| settle | settle_ns | main | 50.0 ns | 50.4 ns | 50.3 ns | 50.9 ns | <= 80 ns | met |
-| p1db | p1db_dbm | main | -37.7 dBm | -37.8 dBm | -36.0 dBm | -33.9 dBm | >= -38 dBm | met on the schematic |
-| phase | phase_error_deg | main | 1.0 deg | 0.9 deg | 0.7 deg | 3.4 deg | <= 12 deg | met |
-| phase_mismatch | phase_error_deg | main, 8 samples at tt | 0.5 to 3.5 deg | | | | <= 12 deg | met |
-| residue | residue_db | main | 71.6 dB | 63.7 dB | 75.2 dB | 75.6 dB | >= 30 dB | met |
-| power | power_mw | main | 22.4 mW | | | | <= 25 mW at tt | met |
-| vce_main | vce_max_v | main | 1.47 V | 1.42 V | 1.40 V | 1.56 V | <= 1.6 V | met |
-| vce_openloop | vce_max_v | openloop | 1.47 V | 1.42 V | 1.40 V | 1.56 V | <= 1.6 V | met |
-| vce_proof | vce_max_v | proof | 1.47 V | | | | <= 1.6 V | met |
-| vce_fast | vce_max_v | fast | 1.47 V | no value | no value | 1.55 V | <= 1.6 V | pending |
-| uncalibrated (stretch) | gain_code16_db | openloop | 45.2 dB | 25.4 dB | 25.1 dB | 54.1 dB | reported | |
-| gain_2ghz (stretch) | gain_db | fast | 40.2 dB | no value | no value | 10.8 dB | >= 25 dB | |
-| core_residue | residue_db | core (`signoff/lemqa_core.toml`), extracted | 56.8 dB | 43.6 dB | 45.1 dB | 58.4 dB | >= 30 dB | met |
+| function_typical | regeneration_db | proof | 36.1 dB | | | | >= 15 dB at tt | met |
+| function | step_error_db | main | 0.20 dB | 0.16 dB | 0.04 dB | 0.11 dB | <= 1 dB | met on the schematic |
+| gain | gain_db | main | 31.8 dB | 28.6 dB | 26.8 dB | 29.9 dB | 26 to 34 dB | met on the schematic with the extracted wiring; not run on the extraction (layout) |
+| gain_mismatch | gain_db | main, 8 samples at tt | 27.7 to 32.4 dB | | | | 26 to 34 dB | met |
+| settle | settle_ns | main | 50.1 ns | 50.4 ns | 50.3 ns | 50.9 ns | <= 80 ns | met |
+| p1db | p1db_dbm | main | -37.7 dBm | -36.6 dBm | -31.5 dBm | -37.8 dBm | >= -38 dBm | met on the schematic, by 0.2 to 0.3 dB at tt and ff_cold; one of the eight mismatch samples at tt reads -38.06 dBm |
+| phase | phase_error_deg | main | 1.0 deg | 0.3 deg | 0.5 deg | 1.1 deg | <= 12 deg | met |
+| phase_mismatch | phase_error_deg | main, 8 samples at tt | 0.4 to 3.1 deg | | | | <= 12 deg | met |
+| residue | residue_db | main | 66.4 dB | 58.4 dB | 68.9 dB | 74.0 dB | >= 30 dB | met |
+| power | power_mw | main | 22.5 mW | | | | <= 25 mW at tt | met |
+| vce_main | vce_max_v | main | 1.46 V | 1.42 V | 1.40 V | 1.56 V | <= 1.6 V | met |
+| vce_openloop | vce_max_v | openloop | 1.46 V | 1.42 V | 1.40 V | 1.56 V | <= 1.6 V | met |
+| vce_proof | vce_max_v | proof | 1.46 V | | | | <= 1.6 V | met |
+| vce_fast | vce_max_v | fast | 1.46 V | no value | no value | 1.55 V | <= 1.6 V | pending |
+| uncalibrated (stretch) | gain_code16_db | openloop | 42.7 dB | 20.5 dB | 20.2 dB | 53.6 dB | reported | |
+| gain_2ghz (stretch) | gain_db | fast | 35.6 dB | no value | no value | 10.7 dB | >= 25 dB | |
+| core_residue | residue_db | core (`signoff/lemqa_core.toml`), extracted | 55.5 dB | 38.3 dB | 41.6 dB | 57.6 dB | >= 30 dB | met |
 | linearity, agreement, span | | model | | | | | | not built |
 | logic rows | | rtl, flow | | | | | | not built |
 
-The search ends on code 12 at tt, 24 at ss_cold, 31 at ss_hot and 4 at
-ff_cold. At ss_hot code 31 is the top of the range: it gives 31.9 dB in
-the openloop bench, so the calibrated gain there has no code to spare
+The search ends on code 12 at tt, 31 at ss_cold and ss_hot and 5 at
+ff_cold. At both slow corners code 31 is the top of the range (28.9 and
+27.2 dB in the openloop bench), so the calibrated gain there has no code to
+spare, and at ss_hot it stands 0.8 dB above the bottom of the window
 (trim-range in `signoff/pending`). The -40 dBm output lands between
-0.39 dB under and 1.09 dB over its 100 mV target (cal_error_db), and
-strobe_skew_ps, printed without its sign, is 20.7 to 51.6 ps; the main
-runs' waveforms put SMP after the envelope maximum at ss_cold and ss_hot,
-before it at ff_cold and on either side of it at tt. At ff_cold the gain
-is therefore read low, and the output pulse at OUTP-OUTN is larger than the
-table gives. At tt the other
-figures of the main bench are: carry_db -45.5 dB (the gated residue
-against the seed), kick_db -94.4 dB and carry_error_db -0.033 dB. The
-proof bench at tt gives seed_db 3.9 dB at the tank, residue_db 65.3 dB,
-carry_db -25.5 dB, a tail fall of 136 ps and a tail duty of 0.437. The
-fast bench's figures come from 2 GHz runs whose residue is only 18.3 dB at
-tt and 10.0 dB at ff_cold, so its gain reads recirculation as much as
+3.37 dB under and 1.23 dB over its 100 mV target (cal_error_db), under it
+at the slow corners because the search runs out of codes. strobe_skew_ps,
+printed without its sign, is 28.5 to 55.9 ps; the main runs' waveforms put
+SMP 30, 46 and 35 ps after the envelope maximum at tt, ss_cold and ss_hot
+and 26 ps before it at ff_cold. At ff_cold the gain is therefore read low,
+and the output pulse at OUTP-OUTN is larger than the table gives (31.8 dB
+against 29.9 dB at -50 dBm). P1dB is read on that pulse. At tt the other
+figures of the main bench are: carry_db -40.9 dB (the gated residue
+against the seed), kick_db -87.5 dB and carry_error_db 0.108 dB. The proof
+bench at tt gives seed_db 5.0 dB at the tank, residue_db 60.1 dB,
+carry_db -23.9 dB, a tail fall of 142 ps and a tail duty of 0.434. The
+fast bench's figures come from 2 GHz runs whose residue is only 18.2 dB at
+tt and 16.3 dB at ff_cold, so its gain reads recirculation as much as
 growth. `doc/failures.rst` gives the causes of every miss.
 
 ![Proof bench transient at tt](doc/plots/proof_tt.png)
@@ -149,11 +151,12 @@ back through 10 %, because the envelope keeps growing until the tail is off.
 
 The benches run single-threaded with trap integration at a 0.5 ps maximum
 step. Gear at that step damped the oscillator by up to 4 dB at the slow
-corners (failures 10.16). The times below
-are the elapsed times of each run in the clean-clone `.ci/run` of commit
-7e7f49b, which has the circuits and benches of this one, with up to eight
-runs in parallel on the eight cores of this machine, so they are close to
-the CPU time of each run.
+corners (failures 10.16). The times below are the elapsed times of each run
+in the clean-clone `.ci/run` of commit 7e7f49b, with gear integration and
+the previous pair, with up to eight runs in parallel on the eight cores of
+this machine, so they are close to the CPU time of each run. With trap
+integration on commit 11ac6e4, `signoff sim` took 1037 to 1098 s a main
+run with fifteen to twenty runs sharing the eight cores.
 
 | bench | simulated time | time per run | runs |
 |---|---|---|---|
@@ -167,8 +170,8 @@ The elapsed times of the runs add up to about 504 minutes, the sign-off of
 The clean-clone run of commit a24916a took 641 to 718 s a main run and 97 s
 for the proof bench on the previous circuits. The host, not the circuit,
 makes the difference: the proof bench at tt took 275 s of CPU on the
-previous circuits (commit cc0bf9f) and 271 s on these, run side by side on
-the same machine. A main run is therefore at the 12 CPU-minutes of the plan
+circuits of commit cc0bf9f and 271 s on those of commit 7e7f49b, run side
+by side on the same machine. A main run is therefore at the 12 CPU-minutes of the plan
 only on the fastest host seen, and about three times over on this one (cpu
 in `signoff/pending`); the time goes into evaluating each PSP MOS at every
 0.5 ps step (doc/failures.rst 10.10).
