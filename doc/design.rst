@@ -173,8 +173,9 @@ commit unless the table says so.
      - ``bench/blocks/quench_tb.sp``, rerun at the four corners on commit
        11ac6e4: tail duty 43.8 to 50.5 %, tail fall 70 to 112 ps, SMP 14 to
        61 ps after the tail's 50 % fall, DMP up 2 ps before to 53 ps after
-       the fall at tt, ss_hot and ff_cold but only a 0.5 V glitch at
-       ss_cold, toggles at 2 GHz at tt and ff_cold only, 3.44 mA from VCC
+       the fall at tt, ss_hot and ff_cold but not through half of VDD
+       within the period at ss_cold (dmp_after_fall_ps 1028 ps, the next
+       period), toggles at 2 GHz at tt and ff_cold only, 3.44 mA from VCC
        and 2.32 mA from VDD at tt.
    * - output_buffer
      - npn13G2 (Nx = 2) followers with about 120 ohm base resistors; each
@@ -220,13 +221,14 @@ the next QCK fall, where the detector's sample switch opens.
 SMP is sensed from SWG through a 4-square rppd and falls 14 to 61 ps after
 the tail current's 50 % fall over the corners (quench bench), and 28.5 to
 55.9 ps from the envelope maximum in the receiver (main, strobe_skew_ps,
-which is printed without its sign). As read off the main runs' waveforms
-at -50 dBm (schematic, ``signoff sim`` on commit 11ac6e4), it falls 30, 46
-and 35 ps after the maximum at tt, ss_cold and ss_hot and 26 ps before it
-at ff_cold, where the envelope grows 1.9 dB more after the sample. The
-later sensing lets the search at ff_cold calibrate nearer the output
-maximum, at the price of a damper pulse that is only a glitch at ss_cold
-(failures 10.17). The held reading falls about 1.2 dB per 20 ps after the
+which is printed without its sign). At -50 dBm the main bench's
+sample_lead_ps puts it 28.6, 44.7 and 33.3 ps after the output maximum at
+tt, ss_cold and ss_hot and 27.2 ps before it at ff_cold, where the pulse
+(pulse_gain_db 31.75 dB) stands 1.9 dB over the sampled gain (schematic,
+main runs of commit 11ac6e4 read by the measurement of the following
+commit). The later sensing lets the search at ff_cold calibrate nearer the
+output maximum, at the price of a damper gate that no longer reaches half
+of VDD at ss_cold (failures 10.17). The held reading falls about 1.2 dB per 20 ps after the
 maximum (failures 7.12 and 10.8), and the -40 dBm output lands between
 3.37 dB under and 1.23 dB over its target
 (cal_error_db, main). The steering drive puts the quench 60 to 150 ps

@@ -646,8 +646,9 @@ still failing and are listed in signoff/pending where a figure shows them.
    30.2 dB and P1dB read -37.8 dBm; with trap the same code gives 34.1 dB
    and -42.3 dBm. The sweep also read each level only up to the QCK fall,
    while the tail turns off 107 to 172 ps later and at ff_cold the output
-   pulse peaks 47 ps after the fall (35.2 dB at the maximum against 29.0 dB
-   at the fall, main at ff_cold). Every 60 GHz configuration now integrates
+   pulse peaked 47 ps after the fall (35.2 dB at the maximum against 29.0 dB
+   at the fall; main runs of commit e2f8a57, read off their waveforms with
+   growth_stop and pulse_peak by a working script). Every 60 GHz configuration now integrates
    with trap at 0.5 ps, and p1db is read on the pulse maximum, up to the
    tail's 10 % fall plus one carrier period. Trap at 0.33 ps moved the main
    bench's gain by 0.26 dB and P1dB by 0.23 dB at ss_cold; at 0.25 ps the
@@ -676,17 +677,19 @@ still failing and are listed in signoff/pending where a figure shows them.
    - Feedback capacitors 5.5 um in the receiver (main): -37.9, -38.5,
      -31.8 and -42.2 dBm, with ss_cold and ss_hot on code 31 (30.8 and
      26.6 dB). At ff_cold the search ended on code 8 with 30.2 dB at the
-     QCK fall and 37.3 dB at the output maximum, because SMP falls 40 to
-     50 ps before it.
+     QCK fall and 37.3 dB at the output maximum (read off that working
+     copy's waveform with pulse_peak).
    - Feedback capacitors 5.4 um with the hot boost raised by half and SMP
      sensed through a 3.3 um rppd, about 25 ps later (main): -37.6, -36.6,
      -31.5 and -38.9 dBm. At ff_cold the search still sampled about 30 ps
-     before the output maximum and calibrated the pulse at 33.0 dB.
+     before the output maximum and calibrated the pulse at 33.0 dB (read off
+     the waveform of that working copy, as above).
    - The same with a 4 um sense resistor, adopted (main): -37.70, -36.60,
-     -31.48 and -37.77 dBm at 31.8, 28.6, 26.8 and 29.9 dB. DMP then rises
-     only to about 0.5 V at ss_cold, because SMP falls after the early
-     on-phase has begun there (quench bench); the receiver's residue at
-     ss_cold stays at 58.4 dB. With 5 um DMP did not rise through half of VDD
+     -31.48 and -37.77 dBm at 31.8, 28.6, 26.8 and 29.9 dB. DMP then no
+     longer rises through half of VDD within the period at ss_cold
+     (quench bench; a working copy that wrote its waveforms showed a pulse
+     of about 0.5 V), because SMP falls after the early on-phase has begun
+     there; the receiver's residue at ss_cold stays at 58.4 dB. With 5 um DMP did not rise through half of VDD
      at ss_cold either.
 
    The margins are small: 0.30 dB at tt and 0.23 dB at ff_cold, about the

@@ -190,3 +190,27 @@ test growth-stop-stuck {a tail current that stays on fails} -body {
     foreach time $t current $i { lappend stuck [expr {$time > 1.5e-9 ? 0.1 : $current}] }
     growth_stop $t $stuck $levels $starts 0 1e-9
 } -returnCodes error -match glob -result {post: the tail current does not turn off in period 0}
+
+test sample-lead-after {SMP falling 125 ps after the maximum reads -125 ps} -body {
+    lassign [periods] t i v q
+    set starts [quench_starts $t $q]
+    set levels [tail_levels $t $i 1e-9 0 1]
+    near [expr {1e12 * [sample_lead $t $v $q $i $levels $starts 0 1e-9]}] -125.0 2.0
+} -result 1
+
+test sample-lead-before {SMP falling 15 ps before a late maximum reads +15 ps} -body {
+    lassign [periods] t i v q
+    set starts [quench_starts $t $q]
+    set levels [tail_levels $t $i 1e-9 0 1]
+    near [expr {1e12 * [sample_lead $t [late_burst $t] $q $i $levels $starts 0 1e-9]}] 15.0 2.0
+} -result 1
+
+test sample-lead-stuck {an SMP that never falls fails} -body {
+    lassign [periods] t i v q
+    set starts [quench_starts $t $q]
+    set levels [tail_levels $t $i 1e-9 0 1]
+    set flat {}
+    foreach x $q { lappend flat 1.2 }
+    lset flat 0 0.0
+    sample_lead $t $v $flat $i $levels $starts 0 1e-9
+} -returnCodes error -match glob -result {post: the sample switch does not open in period 0}

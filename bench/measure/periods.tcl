@@ -114,3 +114,18 @@ proc start_envelope {times values itail levels starts index period} {
     set t0 [growth_start $times $itail $levels $starts $index $period]
     return [measure::envelope_at $times $values $t0]
 }
+
+# Time by which the sample switch opens ahead of the output maximum of
+# period index: positive when SMP falls before the maximum, negative after.
+proc sample_lead {times vd smp itail levels starts index period} {
+    set t0 [growth_start $times $itail $levels $starts $index $period]
+    set t1 [expr {[growth_stop $times $itail $levels $starts $index $period] + 1.0 / 60e9}]
+    set t_peak [measure::peak_time $times $vd $t0 $t1]
+    set low [tcl::mathfunc::min {*}$smp]
+    set high [tcl::mathfunc::max {*}$smp]
+    set holds [measure::level_crossings $times $smp [expr {($low + $high) / 2.0}] $t0 [expr {$t0 + $period}] fall]
+    if {[llength $holds] == 0} {
+        error "post: the sample switch does not open in period $index"
+    }
+    return [expr {$t_peak - [lindex $holds 0]}]
+}

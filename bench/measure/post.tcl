@@ -117,6 +117,9 @@ proc main {} {
         set pulse [pulse_peak $times $vd $itail $levels $starts $index $period]
         lappend gains [expr {[gain_of $pulse] - ($level + 50)}]
     }
+    figure pulse_gain_db [expr {[lindex $gains 0]}]
+    set index [::schedule::last_period $slots level-50]
+    figure sample_lead_ps [expr {1e12 * [sample_lead $times $vd $smp $itail $levels $starts $index $period]}]
     lassign [measure::p1db $inputs $gains [lindex $gains 0]] p1db bound
     figure p1db_dbm $p1db
     if {$bound eq "lower"} {

@@ -81,11 +81,15 @@ spare, and at ss_hot it stands 0.8 dB above the bottom of the window
 (trim-range in `signoff/pending`). The -40 dBm output lands between
 3.37 dB under and 1.23 dB over its 100 mV target (cal_error_db), under it
 at the slow corners because the search runs out of codes. strobe_skew_ps,
-printed without its sign, is 28.5 to 55.9 ps; the main runs' waveforms put
-SMP 30, 46 and 35 ps after the envelope maximum at tt, ss_cold and ss_hot
-and 26 ps before it at ff_cold. At ff_cold the gain is therefore read low,
-and the output pulse at OUTP-OUTN is larger than the table gives (31.8 dB
-against 29.9 dB at -50 dBm). P1dB is read on that pulse. At tt the other
+printed without its sign, is 28.5 to 55.9 ps in the phase periods. At
+-50 dBm, sample_lead_ps puts SMP 28.6, 44.7 and 33.3 ps after the output
+maximum at tt, ss_cold and ss_hot and 27.2 ps before it at ff_cold. At
+ff_cold the gain is therefore read low, and the output pulse at OUTP-OUTN
+is larger than the table gives (pulse_gain_db 31.75 dB against gain_db
+29.87 dB). P1dB is read on that pulse. The main bench prints
+pulse_gain_db and sample_lead_ps from this commit on; the figures here
+were read by this commit's measurement from the waveforms of the same
+main runs of commit 11ac6e4. At tt the other
 figures of the main bench are: carry_db -40.9 dB (the gated residue
 against the seed), kick_db -87.5 dB and carry_error_db 0.108 dB. The proof
 bench at tt gives seed_db 5.0 dB at the tank, residue_db 60.1 dB,
