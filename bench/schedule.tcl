@@ -46,6 +46,21 @@ namespace eval ::schedule {
         {residue    off 0    2}
     }
 
+    # The code is held from power-up. The quench limiter starts toggling
+    # about 7 ns after the supply ramp at ss_cold, so the DAC and the bias
+    # settle for fifteen periods before the first level is read.
+    variable compress {
+        {settle     -50 0   15}
+        {level-50   -50 0    2}
+        {level-46   -46 0    2}
+        {level-43   -43 0    2}
+        {level-40   -40 0    2}
+        {level-38   -38 0    2}
+        {level-36   -36 0    2}
+        {level-34   -34 0    2}
+        {level-32   -32 0    2}
+    }
+
     variable fast {
         {calibrate  -40 0   76}
         {gap        off 0    2}

@@ -214,3 +214,24 @@ test sample-lead-stuck {an SMP that never falls fails} -body {
     lset flat 0 0.0
     sample_lead $t $v $flat $i $levels $starts 0 1e-9
 } -returnCodes error -match glob -result {post: the sample switch does not open in period 0}
+
+test quench-window-known {the window of period 0 runs from the QCK rise at 1.5 ns to the next at 2.5 ns} -body {
+    lassign [periods] t i v q
+    lassign [quench_window $t $q 0 1e-9] t0 t1
+    list [near $t0 1.5e-9 0.5e-12] [near $t1 2.5e-9 0.5e-12]
+} -result {1 1}
+
+test quench-window-later {a QCK rise 40 ps later opens the window 40 ps later} -body {
+    lassign [periods 0.54e-9] t i v q
+    near [lindex [quench_window $t $q 0 1e-9] 0] 1.54e-9 0.5e-12
+} -result 1
+
+test quench-window-peak {the burst of period 0 reads its 101 mV maximum in the window} -body {
+    lassign [periods] t i v q
+    near [window_peak $t $v $q 0 1e-9] 0.101 0.002
+} -result 1
+
+test quench-window-end {a period with no whole on-phase after it fails} -body {
+    lassign [periods] t i v q
+    quench_window $t $q 1 1e-9
+} -returnCodes error -match glob -result {*no whole on-phase*}

@@ -129,3 +129,33 @@ proc sample_lead {times vd smp itail levels starts index period} {
     }
     return [expr {$t_peak - [lindex $holds 0]}]
 }
+
+# On-phase window of period index from QCK alone, for benches that cannot
+# read the tail current: from the first QCK rise after the slot of index
+# has been applied to the QCK rise that follows, so the whole output pulse
+# and its decay lie inside and the next seed does not.
+proc quench_window {times qck index period} {
+    set low [tcl::mathfunc::min {*}$qck]
+    set high [tcl::mathfunc::max {*}$qck]
+    if {$high - $low < 0.3} {
+        error "post: QCK swings only [format %.3f [expr {$high - $low}]] V"
+    }
+    set middle [expr {($low + $high) / 2.0}]
+    set t_end [lindex $times end]
+    set instant [expr {$index * $period + [::schedule::instant $period]}]
+    set falls [measure::level_crossings $times $qck $middle $instant $t_end fall]
+    if {[llength $falls] == 0} {
+        error "post: no quench after the instant of period $index"
+    }
+    set rises [measure::level_crossings $times $qck $middle [lindex $falls 0] $t_end rise]
+    if {[llength $rises] < 2} {
+        error "post: no whole on-phase after the instant of period $index"
+    }
+    return [lrange $rises 0 1]
+}
+
+# Envelope maximum of the output pulse of period index within its QCK window.
+proc window_peak {times vd qck index period} {
+    lassign [quench_window $times $qck $index $period] t0 t1
+    return [measure::envelope_peak $times $vd $t0 $t1]
+}

@@ -2,7 +2,7 @@
 # post.tcl   figures of the proof, openloop, main and fast benches
 # ============================================================================
 #
-# usage: tclsh bench/measure/post.tcl proof|openloop|main|fast
+# usage: tclsh bench/measure/post.tcl proof|openloop|main|fast|compress
 # Reads BENCH.dat (time, vd, itail and others) from SIGNOFF_DIR.
 
 set here [file dirname [file normalize [info script]]]
@@ -160,6 +160,32 @@ proc main {} {
     figure carry_db [measure::db20 [expr {$residue / $seed}]]
 }
 
+proc compress {} {
+    set table [read_run compress]
+    set times [measure::column $table time]
+    set vd [measure::column $table vd]
+    set qck [measure::column $table qck]
+    set slots $::schedule::compress
+    set period 1e-9
+
+    set inputs {-50 -46 -43 -40 -38 -36 -34 -32}
+    set gains {}
+    foreach level $inputs {
+        set index [::schedule::last_period $slots level$level]
+        set pulse [window_peak $times $vd $qck $index $period]
+        lappend gains [expr {[gain_of $pulse] - ($level + 50)}]
+        if {$level == -40} {
+            figure out40_mv [expr {$pulse * 1e3}]
+        }
+    }
+    figure gain_db [lindex $gains 0]
+    lassign [measure::p1db $inputs $gains [lindex $gains 0]] p1db bound
+    figure p1db_dbm $p1db
+    if {$bound eq "lower"} {
+        puts "note: no 1 dB compression up to -32 dBm, so p1db_dbm is a lower bound"
+    }
+}
+
 proc fast {} {
     set table [read_run fast]
     set times [measure::column $table time]
@@ -179,8 +205,8 @@ proc fast {} {
 
 # ----------------------------------------------------------------------------
 
-if {$argc != 1 || [lindex $argv 0] ni {proof openloop main fast}} {
-    puts stderr "usage: tclsh post.tcl proof|openloop|main|fast"
+if {$argc != 1 || [lindex $argv 0] ni {proof openloop main fast compress}} {
+    puts stderr "usage: tclsh post.tcl proof|openloop|main|fast|compress"
     exit 2
 }
 if {[catch {[lindex $argv 0]} message]} {
