@@ -139,7 +139,7 @@ commit unless the table says so.
      - IREF (100 uA PTAT) mirrored eight times into a 408/0.5 um sg13_hv
        reference diode, plus a hot boost: IREF across an rppd gives a PTAT
        level that meets an npn13G2 Vbe near 40 C at tt, and the excess over
-       Vbe is mirrored nine times into the diode, for more current at
+       Vbe is mirrored 8.5 times into the diode, for more current at
        ss_hot and none at tt or the cold corners. Units are
        10/0.5 um (about 17.9 uA at tt), each a separate instance. A base of
        70 units, bits 0 to 3 of 1, 2, 4 and 8 units, and bit 4 a 44-unit
@@ -391,6 +391,13 @@ benches simulate the schematic blocks with the extraction's wire loads; the
 blocks are compared in LVS without those loads (``build/lvs/``, made by
 ``make layout``).
 
+The compress bench runs the receiver with the extracted core in
+``signoff/lemqa_core.toml``, holding the code that the search ends on with
+that core (8, 31, 31 and 1 at tt, ss_cold, ss_hot and ff_cold, found by
+main runs on the extraction outside the sign-off). Its P1dB is -36.98,
+-40.82, -37.77 and -35.39 dBm, so the p1db row is missed at ss_cold on the
+extraction (failures 10.18).
+
 .. image:: plots/lemqa_core_layout.png
    :alt: drawn core
 
@@ -410,6 +417,11 @@ the schematic. The proof columns were run on the circuits of commit
 11ac6e4, with trap integration, both with the extraction's wire loads. The output column
 comes from the output bench's runs during its design; that bench holds
 none of the blocks that changed since.
+
+``signoff/lemqa_crossed.toml`` adds fast transistors at 1.58 V and 85 C
+(ff_hot_high) to the sign-off, with the openloop bench's collector-emitter
+row: code 31 held puts 1.592 V across a pair HBT there (schematic), with
+the hot boost at 8.5 times.
 
 The proof bench runs the whole receiver at code 16; the core, quench and
 output benches run their blocks alone. The comparator bench makes 4 to 18

@@ -466,3 +466,10 @@ none was run. Figures are from the schematic unless the extraction is named.
      - Trap; P1dB on the pulse maximum; smaller Cf, later SMP (failures
        10.16, 10.17).
      - main, four corners; openloop at 0.25 ps
+   * - R38
+     - P1dB was met only on the schematic at 0.5 ps; ff, 1.58 V, 85 C with
+       code 31 held put 1.60 V across a pair HBT.
+     - check, P1dB, Vce
+     - Compress bench on the extraction, crossed configuration; boost 8.5
+       times. ss_cold P1dB still open (failures 10.18).
+     - compress, four corners; openloop at ff_hot_high

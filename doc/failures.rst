@@ -697,3 +697,45 @@ still failing and are listed in signoff/pending where a figure shows them.
    bottom of the gain window at code 31. One of the eight mismatch samples
    at tt reads -38.06 dBm (main, samples at tt); the p1db row is not run
    with mismatch.
+
+10.18 Compression on the extraction, and the hot boost at ff and 85 C
+   The p1db row was met only in the main bench, on the schematic at a
+   0.5 ps step. The compress bench (code held, 1/6 ps) on the extracted
+   core reads -36.98, -40.82, -37.77 and -35.39 dBm at tt, ss_cold, ss_hot
+   and ff_cold, on the codes 8, 31, 31 and 1 that the search ends on there
+   (main on the extraction, working runs of about an hour each). At
+   ss_cold code 31 gives 32.5 dB and 117 mV at -40 dBm, 1.4 dB over the
+   target, so the search should have stopped lower; at ff_cold on the
+   schematic code 5 gives 33.9 dB and -41.10 dBm (-41.14 dBm at 1/12 ps),
+   where the main bench at 0.5 ps read 29.9 dB at the sample. Both come
+   from the detector's sample instant: SMP falls after the output maximum
+   at the slow corners and before it at ff_cold (sample-window). The
+   core_trim deck shows why the schematic reads lower than the extraction
+   at ss_hot: the same 4.96 mA tail gives 33.4 dB on the schematic and
+   36.2 dB on the extraction at code 31, because the schematic's wire
+   loads are kit cparasitic elements scaled by 1.1 at wcs while the
+   extraction's are plain capacitors (38.5 dB on the schematic with the
+   scale forced to 1; working runs).
+
+   The compress bench first read the tail current at the tank inductors,
+   which also carry the damper's and the balun's currents, so the growth
+   stop was found mid-phase and the gain read 19.7 dB; it now reads each
+   pulse between two QCK rises. With four periods of settling it also read
+   pulses before the quench limiter had started at ss_cold; it now settles
+   fifteen.
+
+   Code 31 held at ff, 1.58 V and 85 C put 1.601 V across a pair HBT
+   (openloop, schematic; 1.608 V on the extraction in a working run),
+   because the hot boost mirror had been raised to nine times for ss_hot.
+   Attempts, schematic:
+
+   - Boost back at six times: 1.547 V, but the calibrated gain at ss_hot
+     fell to 24.1 dB (main).
+   - Boost at 8.5 times, adopted: 1.592 V (1.599 V on the extraction, a
+     working run), and 26.4 dB at ss_hot (main). The extracted codes
+     stayed 8, 31, 31 and 1, and the ss_hot P1dB above is on this circuit.
+
+   Putting the pair and the DAC back as they were before the compression
+   mend was not run: on the schematic that circuit calibrated ss_cold at
+   34.1 dB, over the gain window (10.16), and the gain row counts for more
+   than the held-code collector-emitter case.

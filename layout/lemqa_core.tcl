@@ -650,7 +650,7 @@ proc draw_tail_dac {} {
         {sg13_hv_pmos  10    0.45  16  NG    VCC    PD}
         {sg13_hv_pmos  10    0.45  2   VP    VCC    PD}
         {sg13_hv_pmos  10    0.45  4   YB    VCC    YB}
-        {sg13_hv_pmos  10    0.45  36  NG    VCC    YB}
+        {sg13_hv_pmos  10    0.45  34  NG    VCC    YB}
         {sg13_hv_nmos  17    0.5   24  NG    VSS    NG}
         {sg13_hv_nmos  12    0.5   58  ND    VSS    NG}
         {sg13_hv_nmos  11.1  0.5   20  B4    VSS    NG}

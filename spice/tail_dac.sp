@@ -17,15 +17,17 @@ XMP1  NG   PD   VCC VCC sg13_hv_pmos w=160u l=0.45u ng=16 as=27.2e-12 ad=27.2e-1
 * At 85 C the slow HBTs need about 1.7 times the PTAT current for the same
 * gain, while tt and the cold corners need none. IREF across XRP gives a
 * PTAT level that meets an npn13G2 Vbe just above 27 C at tt, and the
-* excess over Vbe across XRE is mirrored nine times into the reference diode,
+* excess over Vbe across XRE is mirrored 8.5 times into the reference diode,
 * because the smaller feedback capacitors leave ss_hot near 26 dB at code 31.
-* The level rises with rppd at res_wcs, which adds to the boost at ss_hot.
+* Nine times put 1.60 V across a pair HBT at ff, 1.58 V and 85 C with code
+* 31 held. The level rises with rppd at res_wcs, which adds to the boost at
+* ss_hot.
 XMPR  VP   PD   VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 as=5.3p ad=3.8p ps=21.06u pd=20.76u
 XRP   VP   VSS  VSS rppd     w=0.5u l=15.5u
 XQB   YB   VP   EB  VSS npn13G2 Nx=1
 XRE   EB   VSS  VSS rppd     w=1u   l=4.2u
 XMPY  YB   YB   VCC VCC sg13_hv_pmos w=40u l=0.45u ng=4 as=8.86p ad=7.6p ps=43.82u pd=43.52u
-XMPB  NG   YB   VCC VCC sg13_hv_pmos w=360u l=0.45u ng=36 as=69.5p ad=68.4p ps=377.4u pd=377u
+XMPB  NG   YB   VCC VCC sg13_hv_pmos w=340u l=0.45u ng=34 as=65.6p ad=64.6p ps=356.4u pd=356u
 
 * reference diode at 800 uA; a 10/0.5 um unit carries about 17 uA at tt,
 * at a density that keeps the units saturated under the 0.2 V left at ss_hot

@@ -52,14 +52,35 @@ if {[llength $configs] == 0} {
     count 0 "no sign-off configuration in signoff/"
 }
 
+# The configurations run side by side, because each one's longest runs
+# leave most cores idle near its end. Each writes its own log.
+set logs [file join $root build signoff_logs]
+file mkdir $logs
+set running {}
 foreach config $configs {
-    set start [clock seconds]
-    set status [catch {exec signoff run $config 2>@1} output]
+    set log [file join $logs [file rootname [file tail $config]].log]
+    file delete -force $log $log.rc
+    set script "signoff run [list $config] > [list $log] 2>&1; echo \$? > [list $log.rc]"
+    exec sh -c $script &
+    lappend running $config $log [clock seconds]
+}
+
+foreach {config log start} $running {
+    while {![file exists $log.rc] || [file size $log.rc] == 0} {
+        after 5000
+    }
+    after 200
+    set channel [open $log.rc]
+    set status [string trim [read $channel]]
+    close $channel
+    set channel [open $log]
+    set output [read $channel]
+    close $channel
     puts $output
     set verdict [lindex [split [string trim $output] "\n"] end]
     puts "signoff run $config: [expr {[clock seconds] - $start}] s wall"
     # OPEN leaves only rows of signoff/pending failing; only PASS is signed off
-    count [expr {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]}] "signoff run $config: $verdict"
+    count [expr {$status eq "0" && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]}] "signoff run $config: $verdict"
 }
 
 # ----------------------------------------------------------------------------
