@@ -6,6 +6,14 @@ Lemqa compress: P1dB at a held code, on a fine step
 .param fq = 1g
 .param qck_phase = 0
 
+* The blocks around the core are included here for the drawn core's
+* configuration, which lists only the core; where they are listed cells,
+* the sign-off supplies them instead.
+.include spice/tank.sp
+.include spice/quench_limiter.sp
+.include spice/output_buffer.sp
+.include spice/envelope_detector.sp
+.include spice/comparator.sp
 .include spice/lemqa_core.sp
 .include spice/lemqa.sp
 .include bench/harness.inc
