@@ -383,12 +383,16 @@ still failing and are listed in signoff/pending where a figure shows them.
    keep their bottom contacts, their drains are joined on Metal3 above the
    middle, and each n-well is tied to the source by its own tap.
 
-9.5 Latch-up ties in the unit array
+9.5 Latch-up ties in the unit array and the device rows
    The units of the current array were more than 20 um from a substrate tie
    (LU.b), and taps drawn on the source rails sat 0.14 um from the units'
    thick-oxide layer (TGO.b). Each rail now carries four taps, 0.6 um
-   further out, and a tap strip runs under the row of mirror and switch
-   devices.
+   further out. In the two rows of mirror and switch devices, a strip under
+   the row left the tops of the 17 to 20 um wide nMOS 21 to 22 um from a
+   tie; LU.b asks it of each part of the N+Activ, which the kit's KLayout
+   deck does not test (it passes a device that any part of is near a tie).
+   Each row now has a second strip over it, under its band's VSS line and
+   tied to that line above each nMOS.
 
 9.6 Balun capacitors over the pair's
    Placed with its lines ending 2 um short of the pair's buses, the balun's

@@ -612,21 +612,33 @@ proc band {nets y0} {
 }
 
 # A row of MOS side by side from x, each on the lines of its band, with a
-# substrate tie strip under the row; returns the end of the row
+# substrate tie strip under the row and one over it; returns the end of the
+# row. The upper strip lies under the band's VSS line, clear of the tallest
+# gate line, so that every part of the 17 to 20 um wide nMOS is within the
+# 20 um of LU.b (a strip under the row alone left their tops 21 to 22 um
+# away). It is tied to the VSS line above each nMOS.
 proc mos_row {row y x lines tie_y} {
     upvar placed placed
     array set line $lines
     set start $x
+    lassign $line(VSS) v1 v2
     foreach device $row {
         lassign $device kind w l nf drain source gate
         set half [expr {$nf*($l + 0.38)/2.0 + 1.5}]
         set x [expr {$x + $half}]
         set placed($drain) $x
         mosfet $kind $x $y $w $l $nf $line($drain) $line($source) $line($gate)
+        if {![string match *pmos* $kind]} {
+            # tie, midway between the drain riser and the gate riser
+            set xt [expr {$x - ($nf*($l + 0.38)/2.0 + 1.46)/2.0}]
+            stack 1 4 [expr {$xt-0.2}] [expr {$v1+0.2}] [expr {$xt+0.2}] [expr {$v2-0.2}]
+        }
         set x [expr {$x + $half + ([string match *pmos* $kind] ? 1.2 : 0.5)}]
     }
-    rect ptap [expr {$start + 1.2}] $tie_y [expr {$x - 0.5}] [expr {$tie_y + 0.8}]
-    rect ptapc [expr {$start + 1.4}] [expr {$tie_y + 0.2}] [expr {$x - 0.7}] [expr {$tie_y + 0.6}]
+    foreach {y1 y2} [list $tie_y [expr {$tie_y + 0.8}] $v1 $v2] {
+        rect ptap [expr {$start + 1.2}] $y1 [expr {$x - 0.5}] $y2
+        rect ptapc [expr {$start + 1.4}] [expr {$y1 + 0.2}] [expr {$x - 0.7}] [expr {$y2 - 0.2}]
+    }
     return $x
 }
 
