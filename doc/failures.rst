@@ -388,11 +388,15 @@ still failing and are listed in signoff/pending where a figure shows them.
    (LU.b), and taps drawn on the source rails sat 0.14 um from the units'
    thick-oxide layer (TGO.b). Each rail now carries four taps, 0.6 um
    further out. In the two rows of mirror and switch devices, a strip under
-   the row left the tops of the 17 to 20 um wide nMOS 21 to 22 um from a
-   tie; LU.b asks it of each part of the N+Activ, which the kit's KLayout
-   deck does not test (it passes a device that any part of is near a tie).
-   Each row now has a second strip over it, under its band's VSS line and
-   tied to that line above each nMOS.
+   the row left the tops of four nMOS 15 to 20 um wide (the NG mirror and
+   the bit-4 switch in row A, the CODE2 and CODE1 switches in row B) 21 to
+   22 um from a tie, by their drawn coordinates; LU.b asks it of each part
+   of the N+Activ, which the kit's KLayout deck does not test (it passes a
+   device that any part of is near a tie). Each row now has a second strip
+   over it, under its band's VSS line and tied to that line above each
+   nMOS. A tie first placed at the row's left end lay on the first
+   device's gate riser and shorted IREF to VSS (LVS); the ties now sit
+   midway between each nMOS's drain and gate risers.
 
 9.6 Balun capacitors over the pair's
    Placed with its lines ending 2 um short of the pair's buses, the balun's

@@ -614,9 +614,9 @@ proc band {nets y0} {
 # A row of MOS side by side from x, each on the lines of its band, with a
 # substrate tie strip under the row and one over it; returns the end of the
 # row. The upper strip lies under the band's VSS line, clear of the tallest
-# gate line, so that every part of the 17 to 20 um wide nMOS is within the
-# 20 um of LU.b (a strip under the row alone left their tops 21 to 22 um
-# away). It is tied to the VSS line above each nMOS.
+# gate line, so that every part of the 15 to 20 um wide nMOS is within the
+# 20 um of LU.b. It is tied to the VSS line above each nMOS, midway between
+# the drain and gate risers, where no other Metal2 or Metal3 crosses.
 proc mos_row {row y x lines tie_y} {
     upvar placed placed
     array set line $lines
