@@ -16,6 +16,7 @@ BUILT := build/rtl/lemqa_cal.vvp \
          build/stimulus/main_rf.inc \
          build/stimulus/fast_rf.inc \
          build/stimulus/compress_rf.inc \
+         build/stimulus/rest_rf.inc \
          build/probes/vce_save.inc \
          build/layout/lemqa_core.gds \
          build/lvs/sro_pair.sp build/lvs/injection_balun.sp build/lvs/tail_dac.sp
@@ -38,6 +39,7 @@ PERIOD_openloop := 1e-9
 PERIOD_main     := 1e-9
 PERIOD_fast     := 0.5e-9
 PERIOD_compress := 1e-9
+PERIOD_rest     := 1e-9
 
 build/stimulus/%_rf.inc: bench/tools/stimulus.tcl bench/schedule.tcl
 	@mkdir -p $(dir $@)

@@ -16,6 +16,7 @@ Lemqa compress: P1dB at a held code, on a fine step
 .include spice/comparator.sp
 .include spice/lemqa_core.sp
 .include spice/lemqa.sp
+.include bench/power_up.inc
 .include bench/harness.inc
 .include build/stimulus/compress_rf.inc
 

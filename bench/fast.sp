@@ -8,6 +8,7 @@ Lemqa fast: calibration and gain with a 2 GHz quench clock
 
 .include spice/lemqa_core.sp
 .include spice/lemqa.sp
+.include bench/power_up.inc
 .include bench/harness.inc
 .include build/stimulus/fast_rf.inc
 .include build/probes/vce_save.inc

@@ -8,6 +8,7 @@ Lemqa openloop: gain at codes 16, 0 and 31, then code 31 at -24 dBm
 
 .include spice/lemqa_core.sp
 .include spice/lemqa.sp
+.include bench/power_up.inc
 .include bench/harness.inc
 .include build/stimulus/openloop_rf.inc
 .include build/probes/vce_save.inc

@@ -8,6 +8,7 @@ Lemqa proof: growth, quench and decay of a -50 dBm seed at code 16
 
 .include spice/lemqa_core.sp
 .include spice/lemqa.sp
+.include bench/power_up.inc
 .include bench/harness.inc
 .include build/stimulus/proof_rf.inc
 .include build/probes/vce_save.inc

@@ -61,6 +61,13 @@ namespace eval ::schedule {
         {level-32   -32 0    2}
     }
 
+    # Code 31 held from rest; the levels change on the bench's period grid,
+    # whenever the clock starts.
+    variable rest {
+        {first      -40 0    5}
+        {then       -50 0    5}
+    }
+
     variable fast {
         {calibrate  -40 0   76}
         {gap        off 0    2}

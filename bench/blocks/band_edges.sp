@@ -9,6 +9,7 @@ Lemqa band edges: gain at a fixed code for one input frequency
 
 .include spice/lemqa_core.sp
 .include spice/lemqa.sp
+.include bench/power_up.inc
 .include bench/harness.inc
 .include build/probes/vce_save.inc
 

@@ -8,6 +8,7 @@ Lemqa debug: first 30 ns of the main bench
 
 .include spice/lemqa_core.sp
 .include spice/lemqa.sp
+.include bench/power_up.inc
 .include bench/harness.inc
 .include build/stimulus/main_rf.inc
 .include build/probes/vce_save.inc

@@ -78,6 +78,7 @@ new reset repeats the search.
 | vce_proof | vce_max_v | proof | 1.46 V | | | | <= 1.6 V | met |
 | vce_fast | vce_max_v | fast | 1.46 V | no value | no value | 1.55 V | <= 1.6 V | pending |
 | vce_openloop_crossed (own) | vce_max_v | openloop at ff, 1.58 V, 85 C (`signoff/lemqa_crossed.toml`) | 1.592 V at ff_hot_high | | | | <= 1.6 V | met |
+| vce_rest_crossed (own) | vce_max_v | rest at ff, 1.58 V, 85 C (`signoff/lemqa_crossed.toml`), code 31 from the operating point | 1.624 V (clock running), 1.704 V (clock held 2.25 ns) at ff_hot_high | | | | <= 1.6 V | missed |
 | uncalibrated (stretch) | gain_code16_db | openloop | 42.7 dB | 20.5 dB | 20.2 dB | 53.6 dB | reported | |
 | gain_2ghz (stretch) | gain_db | fast | 35.6 dB | no value | no value | 10.7 dB | >= 25 dB | |
 | core_residue | residue_db | core (`signoff/lemqa_core.toml`), extracted | 55.5 dB | 38.3 dB | 41.6 dB | 57.6 dB | >= 30 dB | met |
@@ -153,7 +154,7 @@ Run the tests and the sign-off, as CI does:
 configuration in `signoff/`, side by side: `lemqa.toml`, the receiver;
 `lemqa_core.toml`, the drawn core with its DRC, LVS, extraction, residue
 row, compress rows and planted fault; and `lemqa_crossed.toml`, the
-openloop bench at fast transistors, 1.58 V and 85 C. It then prints
+openloop and rest benches at fast transistors, 1.58 V and 85 C. It then prints
 `signoff/pending` and ends with a line
 `N passed, N failed`. `.ci/run` installs the Debian packages it uses and calls
 `make test`. `make plots` redraws the plot of this page from the last proof
@@ -181,6 +182,7 @@ instead, and prints no collector-emitter voltage.
 | openloop | 22 ns | code 16, code 0 and code 31 at -50 dBm, five periods each, then code 31 at -24 dBm |
 | compress | 33.5 ns | a code held from power-up, 15 periods at -50 dBm, then -50 to -32 dBm in 2 periods each, on a 1/6 ps step |
 | main | 109 ns | reset release at 10 ns, calibration on -40 dBm, 2 gated periods, -56 to -24 dBm in 2 periods each, 8 gated periods for the kick, four phases at -50 dBm, 2 gated periods |
+| rest | 9.25 ns | code 31 held from the operating point at -40 dBm, then -50 dBm, the clock running from t = 0 or held in the quench phase until 2.25 ns |
 | fast | 42 ns | calibration and the -50 dBm gain at a 2 GHz quench |
 
 ## Run times
