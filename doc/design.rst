@@ -169,7 +169,11 @@ commit unless the table says so.
        other gate. SMPB is sensed from SWG through a 4-square rppd, SMP is
        its inverse, QCK comes
        from SMP's driver through a 0.5-square rppd, STB is SMP inverted, DMP
-       the NOR of the early on-phase and SMP. 30 MOS.
+       the NOR of the early on-phase and SMP. While SWG rests low a
+       0.5 um thick-oxide pMOS feeds 1.5 to 7 uA into the SWGB chain's
+       input, so that at tt and ff SWGB rests on when the clock stops and
+       the DAC current keeps its path to the replica; its gate follows
+       SWG through 5 ns, so it is off while the clock runs. 31 MOS.
      - ``bench/blocks/quench_tb.sp``, rerun at the four corners on commit
        11ac6e4: tail duty 43.8 to 50.5 %, tail fall 70 to 112 ps, SMP 14 to
        61 ps after the tail's 50 % fall, DMP up 2 ps before to 53 ps after
@@ -419,9 +423,16 @@ comes from the output bench's runs during its design; that bench holds
 none of the blocks that changed since.
 
 ``signoff/lemqa_crossed.toml`` adds fast transistors at 1.58 V and 85 C
-(ff_hot_high) to the sign-off, with the openloop bench's collector-emitter
-row: code 31 held puts 1.592 V across a pair HBT there (schematic), with
-the hot boost at 8.5 times.
+(ff_hot_high) to the sign-off, with two collector-emitter rows, both on
+the schematic with the hot boost at 8.5 times. Code 31 reached on a
+running receiver puts 1.591 V across a pair HBT (openloop). Code 31 held
+from the operating point puts 1.593 V across it with the clock running
+from the start and 1.594 V with the clock held in the quench phase until
+2.25 ns (rest); the first growth after the rest reads at most 1.2 mV
+above the periodic state's. The rest deck run with the drawn core's
+extraction in place of its schematic, and its probes written by
+``bench/tools/vce_probes.tcl`` from that extraction, reads 1.584 and 1.583 V
+(working runs outside the sign-off).
 
 The proof bench runs the whole receiver at code 16; the core, quench and
 output benches run their blocks alone. The comparator bench makes 4 to 18

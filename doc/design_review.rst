@@ -473,3 +473,9 @@ none was run. Figures are from the schematic unless the extraction is named.
      - Compress bench on the extraction, crossed configuration; boost 8.5
        times. ss_cold P1dB still open (failures 10.18).
      - compress, four corners; openloop at ff_hot_high
+   * - R39
+     - Code 31 held from rest at ff, 1.58 V, 85 C put 1.70 V across a pair
+       HBT: the DAC rested with no path.
+     - Vce
+     - Keeper on the SWGB chain (failures 10.19).
+     - rest at ff_hot_high

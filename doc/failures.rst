@@ -747,3 +747,49 @@ still failing and are listed in signoff/pending where a figure shows them.
    mend was not run: on the schematic that circuit calibrated ss_cold at
    34.1 dB, over the gain window (10.16), and the gain row counts for more
    than the held-code collector-emitter case.
+
+10.19 The first growth after a rest at the top code
+   Code 31 held from the operating point at ff, 1.58 V and 85 C put 1.624 V
+   across a pair HBT with the clock running from the start and 1.704 V with
+   the clock held in the quench phase until 2.25 ns (rest, schematic), and
+   1.607 and 1.685 V with the extracted core (working runs). The periodic
+   state read 1.588 to 1.597 V. The openloop bench reaches code 31 on a
+   running receiver and so read only the periodic state, which the hot
+   boost and the smaller feedback capacitors set.
+
+   Cause: with the clock at rest both switch-driver chains of the quench
+   limiter bias themselves at mid, where each final stack holds its gate
+   near 0.15 V. Neither switch conducts, the DAC current has no path, and
+   ND and the bit nodes fall to 0 V. The first on-phase then charges them
+   through the pair: in the held-clock run the summed degeneration drop
+   rose to 0.182 V against 0.153 V in the periodic state, and TAIL fell to
+   0.416 V against 0.458 V.
+
+   Fix: a rest keeper in the SWGB chain. While SWG rests low, a 0.5 um
+   thick-oxide pMOS feeds 1.5 to 7 uA into the chain's input, so SWGB rests
+   on at tt and ff and the DAC current flows to the replica; ND rests at
+   0.36 to 0.44 V. Its gate follows SWG through 5 ns, whose mean while
+   running keeps it off. The rest bench then reads 1.593 and 1.594 V, the
+   first growth at most 1.2 mV above the periodic state's, openloop 1.591
+   V, and 1.584 and 1.583 V with the extracted core (working runs); the
+   gain at ss_hot reads 26.30 dB against 26.39 dB before (main, schematic).
+   At ss SWG rests at 0.7 V or more, so the DAC current keeps a path
+   without the keeper; the held-clock rest deck at tt, ss_cold,
+   ss_hot and ff_cold reads 1.33, 1.28, 1.42 and 1.42 V (working runs).
+
+   Tried first, in working runs of the rest deck:
+
+   - XNB2 halved: 1.592 V, but SWGB fell 20 ps later and the tail pulse
+     was 9 ps shorter, a loss of growth time at ss_hot, where code 31 sits
+     0.4 dB above the gain window.
+   - A 200 to 600 kohm pull-up from VDD into the chain's input: 1.595 V,
+     but the pulse was 2 to 4 ps shorter, and as rppd it is up to 1 mm
+     long.
+   - A 300 kohm rppd from SMPB, whose mean while running is near the
+     input's: 1.594 V, but its capacitance delayed QCK by 22 ps.
+   - A constant 0.3/0.5 um pMOS of 12 to 26 uA on b2: 1.596 V, but the
+     gain at ss_hot fell to 26.22 dB (main), and a DC run of the limiter
+     alone found it held against only 6 to 16 mV at XNB2's gate, 1.5 to 4
+     times the 4 mV sigma that the kit's mismatch coefficients give the
+     two inverters' threshold difference. The gated keeper holds against
+     60 to 130 mV at tt, ff, sf and fs in the same run.

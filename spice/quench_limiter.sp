@@ -59,6 +59,19 @@ XCDA   SWGB  da          cap_cmim w=8u l=8u
 
 XCB    o2p   ib          cap_cmim w=10u l=10u
 XRB    b1    ib    VSS rppd w=0.5u l=40u
+* rest keeper: with the clock stopped both chains bias at mid. At tt and ff
+* each final stack then holds its gate near 0.15 V, neither switch conducts,
+* ND and the bit nodes fall to 0 V, and the first growth after a rest draws
+* their charge through the pair. While SWG rests low, XPBK feeds 1.5 to 7 uA
+* into ib, and XRB turns that into a drop of b1 that outweighs an offset of
+* 60 mV or more at XNB2's gate, so SWGB rests on and the DAC current keeps
+* its path. At ss SWG rests at 0.7 V or more, SWGB high, so the current
+* flows through both switches and XPBK is nearly off. Running, SWG
+* averages 0.75 V or more; XRKS and XCKS (5 ns) hold XPBK's gate there,
+* within 0.4 V of VDD, and it is off.
+XRKS   SWG   rs    VSS rppd w=0.5u l=100u
+XCKS   rs    VSS         cap_cmim w=8u l=8u
+XPBK   ib    rs    VDD   VDD   sg13_hv_pmos  w=0.5u l=0.45u ng=1  as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 XNB1   b1    ib    VSS   VSS   sg13_lv_nmos  w=3u   l=0.13u ng=1  as=1.02p ad=1.02p ps=6.68u  pd=6.68u
 XPB1   b1    ib    VDD   VDD   sg13_lv_pmos  w=6u   l=0.13u ng=2  as=2.04p ad=1.02p ps=13.36u pd=6.68u
 XNB2   b2    b1    VSS   VSS   sg13_lv_nmos  w=6u   l=0.13u ng=2  as=2.04p ad=1.02p ps=13.36u pd=6.68u

@@ -77,8 +77,8 @@ new reset repeats the search.
 | vce_openloop | vce_max_v | openloop | 1.46 V | 1.42 V | 1.40 V | 1.56 V | <= 1.6 V | met |
 | vce_proof | vce_max_v | proof | 1.46 V | | | | <= 1.6 V | met |
 | vce_fast | vce_max_v | fast | 1.46 V | no value | no value | 1.55 V | <= 1.6 V | pending |
-| vce_openloop_crossed (own) | vce_max_v | openloop at ff, 1.58 V, 85 C (`signoff/lemqa_crossed.toml`) | 1.592 V at ff_hot_high | | | | <= 1.6 V | met |
-| vce_rest_crossed (own) | vce_max_v | rest at ff, 1.58 V, 85 C (`signoff/lemqa_crossed.toml`), code 31 from the operating point | 1.624 V (clock running), 1.704 V (clock held 2.25 ns) at ff_hot_high | | | | <= 1.6 V | missed |
+| vce_openloop_crossed (own) | vce_max_v | openloop at ff, 1.58 V, 85 C (`signoff/lemqa_crossed.toml`) | 1.591 V at ff_hot_high | | | | <= 1.6 V | met |
+| vce_rest_crossed (own) | vce_max_v | rest at ff, 1.58 V, 85 C (`signoff/lemqa_crossed.toml`), code 31 from the operating point | 1.593 V (clock running), 1.594 V (clock held 2.25 ns) at ff_hot_high | | | | <= 1.6 V | met |
 | uncalibrated (stretch) | gain_code16_db | openloop | 42.7 dB | 20.5 dB | 20.2 dB | 53.6 dB | reported | |
 | gain_2ghz (stretch) | gain_db | fast | 35.6 dB | no value | no value | 10.7 dB | >= 25 dB | |
 | core_residue | residue_db | core (`signoff/lemqa_core.toml`), extracted | 55.5 dB | 38.3 dB | 41.6 dB | 57.6 dB | >= 30 dB | met |
