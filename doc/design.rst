@@ -398,9 +398,9 @@ blocks are compared in LVS without those loads (``build/lvs/``, made by
 The compress bench runs the receiver with the extracted core in
 ``signoff/lemqa_core.toml``, holding the code that the search ends on with
 that core (8, 31, 31 and 1 at tt, ss_cold, ss_hot and ff_cold, found by
-main runs on the extraction outside the sign-off). Its P1dB is -36.98,
--40.82, -37.77 and -35.39 dBm, so the p1db row is missed at ss_cold on the
-extraction (failures 10.18).
+main runs on the extraction outside the sign-off). Its P1dB is -37.04,
+-40.80, -37.71 and -35.64 dBm in the clean-clone CI of commit 350ba45, so
+the p1db row is missed at ss_cold on the extraction (failures 10.18).
 
 .. image:: plots/lemqa_core_layout.png
    :alt: drawn core

@@ -32,16 +32,12 @@ The design is described in `doc/design.rst`, the review of its plan in
 
 ## Results
 
-The table gives the figures of `signoff sim` runs, one run a bench and
-corner with trap integration at a 0.5 ps step unless stated. The
-receiver's figures at tt, ss_cold and ff_cold are from runs of commit
-11ac6e4, whose circuits differ from this commit's only in the DAC's hot
-boost mirror (nine times then, 8.5 times now), which carries no current at
-the cold corners and nearly so at tt. The main bench's ss_hot figures and
-the compress and crossed rows are from runs of this commit's circuits; the
-openloop and fast figures at ss_hot are still those of commit 11ac6e4. The receiver's
-figures are from the schematic, at the corner named, with the bench that
-printed it, except the compress rows on the extracted core. The pair,
+The table gives the figures of the sign-off runs in the clean-clone
+`.ci/run` of commit 350ba45, whose circuits are this commit's, one run a
+bench and corner with trap integration at a 0.5 ps step unless stated.
+The receiver's figures are from the schematic, at the corner named, with
+the bench that printed it, except the compress rows on the extracted
+core. The pair,
 the balun and the DAC carry the wire loads of the drawn core's extraction,
 couplings included, but the receiver benches do not simulate the
 extraction itself (section 6 of the design note). The specification's gain
@@ -49,9 +45,9 @@ row names the extracted core; here it is met on the schematic with the
 extracted wiring, and the run on the extraction itself stays open
 (`layout` in `signoff/pending`). The drawn core's residue row and the
 compress rows run on its extraction in `signoff/lemqa_core.toml`, which
-ended with SIGNOFF PASS on commit 11ac6e4's core before the compress rows
-were added. Rows that are not met, and parts
-that are not built, are listed in `signoff/pending`.
+ends with SIGNOFF OPEN: only the pending row p1db_drawn_ss_cold fails.
+Rows that are not met, and parts that are not built, are listed in
+`signoff/pending`.
 
 Every receiver bench holds VREF at 0.6 V, which with a -40 dBm tone at RFIN
 during the search sets the 100 mV target at OUTP-OUTN, and loads OUTP and
@@ -62,16 +58,16 @@ new reset repeats the search.
 | row | figure | bench | tt | ss_cold | ss_hot | ff_cold | limit | state |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | regeneration_db | proof | 36.1 dB | | | | >= 15 dB at tt | met |
-| function | step_error_db | main | 0.20 dB | 0.16 dB | 0.04 dB | 0.11 dB | <= 1 dB | met on the schematic |
-| gain | gain_db | main | 31.8 dB | 28.6 dB | 26.4 dB | 29.9 dB | 26 to 34 dB | met on the schematic with the extracted wiring; not run on the extraction (layout) |
-| gain_mismatch | gain_db | main, 8 samples at tt | 27.7 to 32.4 dB | | | | 26 to 34 dB | met |
+| function | step_error_db | main | 0.21 dB | 0.16 dB | 0.04 dB | 0.11 dB | <= 1 dB | met on the schematic |
+| gain | gain_db | main | 31.8 dB | 28.5 dB | 26.3 dB | 30.0 dB | 26 to 34 dB | met on the schematic with the extracted wiring; not run on the extraction (layout) |
+| gain_mismatch | gain_db | main, 8 samples at tt | 28.05 to 33.14 dB | | | | 26 to 34 dB | met |
 | settle | settle_ns | main | 50.1 ns | 50.4 ns | 50.3 ns | 50.9 ns | <= 80 ns | met |
-| p1db | p1db_dbm | main | -37.7 dBm | -36.6 dBm | -31.2 dBm | -37.8 dBm | >= -38 dBm | met on the schematic at the 0.5 ps step; one of the eight mismatch samples at tt reads -38.06 dBm |
-| p1db_drawn (own) | p1db_dbm | compress, extracted core, code 8/31/31/1 held, 1/6 ps | -36.98 dBm | -40.82 dBm | -37.77 dBm | -35.39 dBm | >= -38 dBm | missed at ss_cold |
-| p1db_held_ff (own) | p1db_dbm | compress, schematic, code 5 held, 1/6 ps | | | | -41.10 dBm | >= -38 dBm | missed |
-| phase | phase_error_deg | main | 1.0 deg | 0.3 deg | 0.5 deg | 1.1 deg | <= 12 deg | met |
-| phase_mismatch | phase_error_deg | main, 8 samples at tt | 0.4 to 3.1 deg | | | | <= 12 deg | met |
-| residue | residue_db | main | 66.4 dB | 58.4 dB | 69.0 dB | 74.0 dB | >= 30 dB | met |
+| p1db | p1db_dbm | main | -37.8 dBm | -36.6 dBm | -31.1 dBm | -37.9 dBm | >= -38 dBm | met on the schematic at the 0.5 ps step; one of the eight mismatch samples at tt reads -38.89 dBm at 33.1 dB of gain (not a row) |
+| p1db_drawn (own) | p1db_dbm | compress, extracted core, code 8/31/31/1 held, 1/6 ps | -37.04 dBm | -40.80 dBm | -37.71 dBm | -35.64 dBm | >= -38 dBm | missed at ss_cold |
+| p1db_held_ff (own) | p1db_dbm | compress, schematic, code 5 held, 1/6 ps | | | | -41.2 dBm | >= -38 dBm | missed |
+| phase | phase_error_deg | main | 1.0 deg | 0.6 deg | 0.7 deg | 1.1 deg | <= 12 deg | met |
+| phase_mismatch | phase_error_deg | main, 8 samples at tt | 0.3 to 1.6 deg | | | | <= 12 deg | met |
+| residue | residue_db | main | 66.4 dB | 58.6 dB | 69.1 dB | 73.9 dB | >= 30 dB | met |
 | power | power_mw | main | 22.5 mW | | | | <= 25 mW at tt | met |
 | vce_main | vce_max_v | main | 1.46 V | 1.42 V | 1.40 V | 1.56 V | <= 1.6 V | met |
 | vce_openloop | vce_max_v | openloop | 1.46 V | 1.42 V | 1.40 V | 1.56 V | <= 1.6 V | met |
@@ -79,47 +75,44 @@ new reset repeats the search.
 | vce_fast | vce_max_v | fast | 1.46 V | no value | no value | 1.55 V | <= 1.6 V | pending |
 | vce_openloop_crossed (own) | vce_max_v | openloop at ff, 1.58 V, 85 C (`signoff/lemqa_crossed.toml`) | 1.591 V at ff_hot_high | | | | <= 1.6 V | met |
 | vce_rest_crossed (own) | vce_max_v | rest at ff, 1.58 V, 85 C (`signoff/lemqa_crossed.toml`), code 31 from the operating point | 1.593 V (clock running), 1.594 V (clock held 2.25 ns) at ff_hot_high | | | | <= 1.6 V | met |
-| uncalibrated (stretch) | gain_code16_db | openloop | 42.7 dB | 20.5 dB | 20.2 dB | 53.6 dB | reported | |
-| gain_2ghz (stretch) | gain_db | fast | 35.6 dB | no value | no value | 10.7 dB | >= 25 dB | |
-| core_residue | residue_db | core (`signoff/lemqa_core.toml`), extracted | 55.5 dB | 38.3 dB | 41.6 dB | 57.6 dB | >= 30 dB | met |
+| uncalibrated (stretch) | gain_code16_db | openloop | 42.6 dB | 20.5 dB | 19.8 dB | 53.6 dB | reported | |
+| gain_2ghz (stretch) | gain_db | fast | 36.0 dB | no value | no value | 10.8 dB | >= 25 dB | |
+| core_residue | residue_db | core (`signoff/lemqa_core.toml`), extracted | 55.5 dB | 38.3 dB | 41.1 dB | 57.6 dB | >= 30 dB | met |
 | linearity, agreement, span | | model | | | | | | not built |
 | logic rows | | rtl, flow | | | | | | not built |
 
 The search ends on code 12 at tt, 31 at ss_cold and ss_hot and 5 at
 ff_cold on the schematic, and on code 8, 31, 31 and 1 with the extracted
 core (main runs on the extraction, outside the sign-off, because one takes
-about an hour). At both slow corners code 31 is the top of the range (28.9 and
-27.2 dB in the openloop bench), so the calibrated gain there has no code to
-spare, and at ss_hot it stands 0.4 dB above the bottom of the window
+about an hour). At both slow corners code 31 is the top of the range (28.8
+and 26.7 dB in the openloop bench), so the calibrated gain there has no
+code to spare, and at ss_hot it stands 0.3 dB above the bottom of the window
 (trim-range in `signoff/pending`). The -40 dBm output lands between
-3.73 dB under and 1.23 dB over its 100 mV target (cal_error_db), under it
+3.83 dB under and 1.22 dB over its 100 mV target (cal_error_db), under it
 at the slow corners because the search runs out of codes. strobe_skew_ps,
-printed without its sign, is 28.5 to 55.9 ps in the phase periods. At
--50 dBm, sample_lead_ps puts SMP 28.6, 44.7 and 33.6 ps after the output
-maximum at tt, ss_cold and ss_hot and 27.2 ps before it at ff_cold. At
+printed without its sign, is 28.6 to 59.5 ps in the phase periods. At
+-50 dBm, sample_lead_ps puts SMP 28.7, 59.8 and 33.3 ps after the output
+maximum at tt, ss_cold and ss_hot and 27.0 ps before it at ff_cold. At
 ff_cold the gain is therefore read low, and the output pulse at OUTP-OUTN
-is larger than the table gives (pulse_gain_db 31.75 dB against gain_db
-29.87 dB). P1dB is read on that pulse. The main bench prints
-pulse_gain_db and sample_lead_ps from this commit on; the figures here
-were read by this commit's measurement from the waveforms of the same
-main runs of commit 11ac6e4. At tt the other
-figures of the main bench are: carry_db -40.9 dB (the gated residue
-against the seed), kick_db -87.5 dB and carry_error_db 0.108 dB. The proof
-bench at tt gives seed_db 5.0 dB at the tank, residue_db 60.1 dB,
-carry_db -23.9 dB, a tail fall of 142 ps and a tail duty of 0.434. The
-fast bench's figures come from 2 GHz runs whose residue is only 18.2 dB at
-tt and 16.3 dB at ff_cold, so its gain reads recirculation as much as
+is larger than the table gives (pulse_gain_db 31.91 dB against gain_db
+29.99 dB). P1dB is read on that pulse. At tt the other figures of the
+main bench are: carry_db -41.0 dB (the gated residue against the seed),
+kick_db -86.1 dB and carry_error_db 0.069 dB. The proof bench at tt gives
+seed_db 5.0 dB at the tank, residue_db 60.4 dB, carry_db -24.2 dB, a tail
+fall of 143 ps and a tail duty of 0.433. The fast bench's figures come
+from 2 GHz runs whose residue is only 18.2 dB at tt and 16.5 dB at
+ff_cold, so its gain reads recirculation as much as
 growth. `doc/failures.rst` gives the causes of every miss.
 
 The compress bench holds the search's code from power-up and steps the
 input from -50 to -32 dBm, two periods a level, on a 1/6 ps step, because
 the 0.5 ps step reads the gain low where the oscillator grows fastest: at
-ff_cold code 5 gives 33.9 dB there against 31.75 dB at the pulse maximum
+ff_cold code 5 gives 34.0 dB there against 31.91 dB at the pulse maximum
 of the main bench, and halving the step again moves P1dB by 0.04 dB. On the
-extracted core P1dB is met at tt, ss_hot and ff_cold, at gains of 29.5,
-31.8 and 27.2 dB, and missed at ss_cold, where code 31 gives 32.5 dB and
+extracted core P1dB is met at tt, ss_hot and ff_cold, at gains of 29.6,
+31.7 and 27.4 dB, and missed at ss_cold, where code 31 gives 32.5 dB and
 the -40 dBm output is 117 mV, 1.4 dB over its target. On the schematic at ff_cold the search's code 5
-gives 33.9 dB and P1dB -41.1 dBm. Both misses come from searches that end
+gives 34.0 dB and P1dB -41.2 dBm. Both misses come from searches that end
 above 30 dB, because the detector samples the output before its maximum
 at ff_cold and after it at the slow corners (sample_lead_ps of the main
 bench, schematic; sample-window in
