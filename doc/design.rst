@@ -424,7 +424,8 @@ none of the blocks that changed since.
 
 ``signoff/lemqa_crossed.toml`` adds fast transistors at 1.58 V and 85 C
 (ff_hot_high) to the sign-off, with two collector-emitter rows, both on
-the schematic with the hot boost at 8.5 times. Code 31 reached on a
+the schematic with the hot boost at 8.5 times (figures from the
+clean-clone CI of commit 350ba45). Code 31 reached on a
 running receiver puts 1.591 V across a pair HBT (openloop). Code 31 held
 from the operating point puts 1.593 V across it with the clock running
 from the start and 1.594 V with the clock held in the quench phase until

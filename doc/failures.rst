@@ -776,6 +776,9 @@ still failing and are listed in signoff/pending where a figure shows them.
    At ss SWG rests at 0.7 V or more, so the DAC current keeps a path
    without the keeper; the held-clock rest deck at tt, ss_cold,
    ss_hot and ff_cold reads 1.33, 1.28, 1.42 and 1.42 V (working runs).
+   With a square clock of 0.2 or 0.4 V a side and 60 ps edges in place of
+   the sine, the rest deck at ff, 1.58 V and 85 C reads 1.594 to 1.596 V
+   (working runs, schematic).
 
    Tried first, in working runs of the rest deck:
 
@@ -793,3 +796,16 @@ still failing and are listed in signoff/pending where a figure shows them.
      times the 4 mV sigma that the kit's mismatch coefficients give the
      two inverters' threshold difference. The gated keeper holds against
      60 to 130 mV at tt, ff, sf and fs in the same run.
+   - An nMOS on b1 gated by DMP, which is high at rest: in the same DC run
+     it made the rest state bistable, since DMP falls once SWGB does, and
+     it would still be on as b1 rises at the growth start. Not simulated
+     further.
+
+10.20 Rest bench rows that all ran at one clock start
+   The first cut of the rest deck gave qck_start a default with its own
+   .param line. It stands after the value that signoff writes for the row,
+   and in ngspice the last definition wins, so every case of the row would
+   have run with qck_start = 0; the generated run deck showed it before the
+   second case finished. The deck now has no default, every case takes the
+   row's value, and the clock's B-sources name it in braces, which signoff
+   requires of a parameter that a row sets.

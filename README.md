@@ -108,7 +108,9 @@ The compress bench holds the search's code from power-up and steps the
 input from -50 to -32 dBm, two periods a level, on a 1/6 ps step, because
 the 0.5 ps step reads the gain low where the oscillator grows fastest: at
 ff_cold code 5 gives 34.0 dB there against 31.91 dB at the pulse maximum
-of the main bench, and halving the step again moves P1dB by 0.04 dB. On the
+of the main bench; halving the step again moved P1dB by 0.04 dB on the
+schematic of the circuits before the quench limiter's rest keeper
+(`doc/failures.rst` 10.18). On the
 extracted core P1dB is met at tt, ss_hot and ff_cold, at gains of 29.6,
 31.7 and 27.4 dB, and missed at ss_cold, where code 31 gives 32.5 dB and
 the -40 dBm output is 117 mV, 1.4 dB over its target. On the schematic at ff_cold the search's code 5
